@@ -1,0 +1,50 @@
+.subckt vco_core vdd vss en_b vtune bank0 bank1 bank0_b bank1_b xp xn tap vcore body
+* enable header
+xmh vcore en_b vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=58 as=58 pd=410 ps=410    $ about 30 mV drop at 2.6 mA
+xcvc vcore vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50    $ 5 pF keeps the core's ripple current local
+
+* cross-coupled pair
+xmp xp xn vcore vcore sky130_fd_pr__pfet_01v8_lvt w=84 l=0.35 nf=21 ad=12.2 as=12.2 pd=88 ps=88    $ lvt at 0.35 um tracks mn over temperature best in tapsweep
+xmn xn xp vss body sky130_fd_pr__nfet_01v8_lvt w=19.2 l=0.15 nf=6 ad=2.9 as=2.9 pd=23 ps=23    $ centres the oscillating tap on half of vcore with body near 0.2 V
+xdnw body vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=150 perim=50    $ mn's p-well to deep n-well
+xctap tap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* varactors
+xcvp xp vgp sky130_fd_pr__cap_mim_m3_1 w=42 l=42    $ 3.6 pF, three and a half times the varactor's largest value
+xcvn xn vgn sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+xvp vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48 ad=35 as=35 pd=254 ps=254    $ accumulation, source and drain grounded so no channel forms
+xvn vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48 ad=35 as=35 pd=254 ps=254
+xrvp vgp vbias vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrvn vgn vbias vss sky130_fd_pr__res_high_po w=0.35 l=10
+
+* varactor gate bias
+xrbt vcore vbias vss sky130_fd_pr__res_high_po w=0.35 l=76    $ 0.62 of vcore puts the c-v step mid vtune
+xrbb vbias vss vss sky130_fd_pr__res_high_po w=0.35 l=124
+xcvb vbias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* bank, bit 0
+xcb0p xp b0p sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45    $ 120 fF a side, one 2.8% step
+xcb0n xn b0n sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
+xms0 b0p bank0 b0n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=22 ps=22    $ series switch q near 20
+xmg0p b0p bank0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmg0n b0n bank0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrb0p b0p mid0 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrb0n b0n mid0 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrm0t bank0_b mid0 vss sky130_fd_pr__res_high_po w=0.35 l=80    $ off nodes rest at half supply, not at vdd
+xrm0b mid0 vss vss sky130_fd_pr__res_high_po w=0.35 l=80
+
+* bank, bit 1
+xcb1p xp b1p sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65    $ 240 fF a side
+xcb1n xn b1n sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
+xms1 b1p bank1 b1n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=44 ps=44
+xmg1p b1p bank1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmg1n b1n bank1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrb1p b1p mid1 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrb1n b1n mid1 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrm1t bank1_b mid1 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrm1b mid1 vss vss sky130_fd_pr__res_high_po w=0.35 l=80
+
+* fixed tank capacitance
+xcfp xp vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+xcfn xn vss sky130_fd_pr__cap_mim_m3_1 w=24.2 l=24.2
+.ends

@@ -1,0 +1,338 @@
+"""Derived figures of the codrift-vco benches.
+
+Each bench writes its waveforms with ngspice's wrdata (single time scale,
+vector names on the first line) into its run folder, and this module prints
+the figures as `name = value`.  Every measure raises MeasureError when its
+input is missing, garbled or does not hold the event it looks for, so a run
+that cannot be judged fails instead of reading as zero.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# waveform files
+
+def read_wrdata(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+            if len(values) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(values)} columns, header has {len(header)}")
+            rows.append(values)
+    if len(header) < 2 or not rows:
+        raise MeasureError(f"{path}: no data")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: value is not finite")
+    columns = {name: table[:, index] for index, name in enumerate(header)}
+    if np.any(np.diff(columns[header[0]]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    columns["time"] = columns[header[0]]
+    return columns
+
+
+def column(data, name):
+    for key in (name, f"v({name})", name.lower()):
+        if key in data:
+            return data[key]
+    raise MeasureError(f"no vector {name}")
+
+
+# crossings and frequency
+
+def crossings(time, value, level, edge="rise"):
+    below = value < level
+    if edge == "rise":
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    else:
+        raise MeasureError(f"unknown edge {edge}")
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time, value, level=0.0, start=None, stop=None, min_cycles=4):
+    edges = crossings(time, value, level)
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if len(edges) < min_cycles + 1:
+        raise MeasureError(f"only {len(edges)} rising edges in the window")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def window_mask(time, start, stop):
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError(f"no samples between {start} and {stop}")
+    return mask
+
+
+def cycle_average(time, value, reference, start, stop):
+    """Mean of value over whole cycles of reference inside the window."""
+    edges = crossings(time, reference, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 2:
+        raise MeasureError("fewer than two carrier edges for a cycle average")
+    mask = window_mask(time, edges[0], edges[-1])
+    return np.trapezoid(value[mask], time[mask]) / (time[mask][-1] - time[mask][0])
+
+
+# figures
+
+def div_ratio(time, carrier, divided, start, stop, threshold):
+    f_carrier = frequency(time, carrier, 0.0, start, stop)
+    f_divided = frequency(time, divided, threshold, start, stop, min_cycles=3)
+    return f_carrier / f_divided
+
+
+def startup_time(time, diff, enable, threshold, swing_pp=0.4):
+    """Enable edge to the first carrier cycle whose differential swing reaches swing_pp."""
+    t_enable = crossings(time, enable, threshold)
+    if len(t_enable) == 0:
+        raise MeasureError("enable never rises")
+    t_enable = t_enable[0]
+    mask = time >= t_enable
+    t, v = time[mask], diff[mask]
+    slope = np.sign(np.diff(v))
+    turn = np.nonzero(slope[:-1] * slope[1:] < 0)[0] + 1
+    if len(turn) < 2:
+        raise MeasureError("no oscillation after enable")
+    extremes = v[turn]
+    swings = np.abs(np.diff(extremes))
+    hit = np.nonzero(swings >= swing_pp)[0]
+    if len(hit) == 0:
+        raise MeasureError(f"swing never reaches {swing_pp} V")
+    return t[turn[hit[0] + 1]] - t_enable
+
+
+def peak_to_peak(time, value, start, stop):
+    mask = window_mask(time, start, stop)
+    return float(np.max(value[mask]) - np.min(value[mask]))
+
+
+def imbalance_pct(swing_p, swing_n):
+    mean = (swing_p + swing_n) / 2
+    if mean <= 0:
+        raise MeasureError("no swing")
+    return 100 * abs(swing_p - swing_n) / mean
+
+
+def running_mean(time, value, width):
+    """Mean of value over the preceding width, to strip carrier ripple."""
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    start = np.maximum(time - width, time[0])
+    span = time - start
+    span[span == 0] = 1.0
+    mean = (area - np.interp(start, time, area)) / span
+    mean[time - time[0] < width] = value[time - time[0] < width]
+    return mean
+
+
+def settle_time(time, value, enable, threshold, band, final_window, ripple_window=2e-9):
+    """Enable edge to the last time value leaves +-band around its final mean."""
+    value = running_mean(time, value, ripple_window)
+    t_enable = crossings(time, enable, threshold)
+    if len(t_enable) == 0:
+        raise MeasureError("enable never rises")
+    t_enable = t_enable[0]
+    final_mask = window_mask(time, time[-1] - final_window, time[-1])
+    final = np.mean(value[final_mask])
+    if np.ptp(value[final_mask]) > 2 * band:
+        raise MeasureError("not settled at the end of the run")
+    outside = np.nonzero((np.abs(value - final) > band) & (time >= t_enable))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(time):
+        raise MeasureError("still outside the band at the end")
+    return time[last + 1] - t_enable
+
+
+def coverage_margin(bands, low=2400e6, high=2483.5e6):
+    """Margin of each band's range beyond low and high; the best band's margin."""
+    if not bands:
+        raise MeasureError("no bands")
+    margins = {}
+    for code, freqs in bands.items():
+        if len(freqs) < 2:
+            raise MeasureError(f"band {code}: fewer than two tuning points")
+        margins[code] = min(low - min(freqs), max(freqs) - high)
+    best = max(margins, key=margins.get)
+    return margins[best], best, margins
+
+
+def kvco_ratio(vtune, freqs):
+    v = np.asarray(vtune, dtype=float)
+    f = np.asarray(freqs, dtype=float)
+    if len(v) < 3 or len(v) != len(f):
+        raise MeasureError("kvco needs three or more matching points")
+    order = np.argsort(v)
+    kvco = np.diff(f[order]) / np.diff(v[order])
+    if np.any(kvco <= 0) or np.any(~np.isfinite(kvco)):
+        raise MeasureError("frequency does not rise monotonically with vtune")
+    return float(np.max(kvco) / np.min(kvco)), kvco
+
+
+def drift_pct(freqs):
+    f = np.asarray(freqs, dtype=float)
+    if len(f) < 2 or np.any(f <= 0):
+        raise MeasureError("drift needs two positive frequencies")
+    return 100 * (np.max(f) - np.min(f)) / np.min(f)
+
+
+# bench scripts
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return folder
+
+
+def read_figures(path):
+    """`name value` lines written by a deck with echo into a file."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    figures = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise MeasureError(f"{path}:{number}: expected name and value")
+            try:
+                figures[fields[0]] = float(fields[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+    return figures
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def vdd_now():
+    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
+def bench_function(folder):
+    vdd = vdd_now()
+    for mode, name in (("normal", "div_ratio"), ("test", "div_ratio_test")):
+        data = read_wrdata(os.path.join(folder, f"function_{mode}.dat"))
+        t = data["time"]
+        diff = column(data, "xdut.xp") - column(data, "xdut.xn")
+        stop = t[-1]
+        emit(name, div_ratio(t, diff, column(data, "div16"), stop - 100e-9, stop, vdd / 2))
+        if mode == "normal":
+            current = -column(data, "vsup#branch")
+            mask = window_mask(t, stop - 100e-9, stop)
+            power = vdd * np.trapezoid(current[mask], t[mask]) / (t[mask][-1] - t[mask][0])
+            emit("power_mw", power * 1e3)
+            emit("carrier_mhz", frequency(t, diff, 0.0, stop - 100e-9, stop) / 1e6)
+
+
+def bench_startup(folder):
+    vdd = vdd_now()
+    for end in ("low", "high"):
+        data = read_wrdata(os.path.join(folder, f"startup_{end}.dat"))
+        diff = column(data, "xdut.xp") - column(data, "xdut.xn")
+        emit(f"vtune_{end}_ns", startup_time(data["time"], diff, column(data, "en"), vdd / 2) * 1e9)
+
+
+def bench_tuning(folder):
+    figures = read_figures(os.path.join(folder, "tuning.txt"))
+    bands = {}
+    for key, value in figures.items():
+        if not key.startswith("f_band"):
+            raise MeasureError(f"unexpected figure {key}")
+        code = key[len("f_band"):].split("_")[0]
+        bands.setdefault(code, []).append(value)
+    best, code, margins = coverage_margin(bands)
+    for each in sorted(margins):
+        emit(f"margin_band{each}_mhz", margins[each] / 1e6)
+        emit(f"range_band{each}_pct", 100 * (max(bands[each]) / min(bands[each]) - 1))
+    emit("best_band", float(int(code, 2)))
+    emit("coverage_margin_mhz", best / 1e6)
+
+
+def bench_kvco(folder):
+    figures = read_figures(os.path.join(folder, "kvco.txt"))
+    points = sorted((float(key[len("f_"):]) / 1000, value) for key, value in figures.items())
+    ratio, kvco = kvco_ratio([p[0] for p in points], [p[1] for p in points])
+    emit("kvco_max_mhz_per_v", float(np.max(kvco)) / 1e6)
+    emit("kvco_min_mhz_per_v", float(np.min(kvco)) / 1e6)
+    emit("kvco_ratio", ratio)
+
+
+def bench_tempco(folder):
+    figures = read_figures(os.path.join(folder, "tempco.txt"))
+    if not figures:
+        raise MeasureError("no temperatures")
+    emit("drift_pct", drift_pct(list(figures.values())))
+
+
+def bench_imbalance(folder):
+    vdd = vdd_now()
+    data = read_wrdata(os.path.join(folder, "imbalance.dat"))
+    t = data["time"]
+    stop = t[-1]
+    xp, xn = column(data, "xdut.xp"), column(data, "xdut.xn")
+    swing_p = peak_to_peak(t, xp, stop - 20e-9, stop)
+    swing_n = peak_to_peak(t, xn, stop - 20e-9, stop)
+    body = column(data, "xdut.body")
+    emit("swing_p_v", swing_p)
+    emit("swing_n_v", swing_n)
+    emit("imbalance_pct", imbalance_pct(swing_p, swing_n))
+    emit("body_rest_v", cycle_average(t, body, xp - xn, stop - 20e-9, stop))
+    emit("settle_ns", settle_time(t, body, column(data, "en"), vdd / 2, 5e-3, 20e-9) * 1e9)
+
+
+BENCHES = {
+    "function": bench_function,
+    "startup": bench_startup,
+    "tuning": bench_tuning,
+    "kvco": bench_kvco,
+    "tempco": bench_tempco,
+    "imbalance": bench_imbalance,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: vcomeas.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](run_folder())
+    except MeasureError as error:
+        print(f"vcomeas: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

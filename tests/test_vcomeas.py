@@ -1,0 +1,229 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import vcomeas  # noqa: E402
+from vcomeas import MeasureError  # noqa: E402
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in table:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def carrier(time, frequency, amplitude=0.4, phase=0.3):
+    return amplitude * np.sin(2 * np.pi * frequency * time + phase)
+
+
+def square(time, frequency, high=1.8):
+    return np.where(np.sin(2 * np.pi * frequency * time + 0.1) > 0, high, 0.0)
+
+
+TIME = np.arange(0, 200e-9, 2e-12)
+
+
+# frequency and divide ratio
+
+def test_frequency_known_answer():
+    measured = vcomeas.frequency(TIME, carrier(TIME, 2.44e9), 0.0, 50e-9, 200e-9)
+    assert measured == pytest.approx(2.44e9, rel=1e-4)
+
+
+def test_div_ratio_is_sixteen():
+    ratio = vcomeas.div_ratio(TIME, carrier(TIME, 2.44e9), square(TIME, 2.44e9 / 16), 50e-9, 200e-9, 0.9)
+    assert ratio == pytest.approx(16, abs=0.02)
+
+
+def test_div_ratio_catches_divide_by_eight():
+    ratio = vcomeas.div_ratio(TIME, carrier(TIME, 2.44e9), square(TIME, 2.44e9 / 8), 50e-9, 200e-9, 0.9)
+    assert ratio == pytest.approx(8, abs=0.02)
+
+
+def test_static_divider_output_fails():
+    with pytest.raises(MeasureError):
+        vcomeas.div_ratio(TIME, carrier(TIME, 2.44e9), np.zeros_like(TIME), 50e-9, 200e-9, 0.9)
+
+
+# start-up
+
+def growing(time, t_enable, tau):
+    amplitude = np.where(time > t_enable, 0.005 * np.exp((time - t_enable) / tau), 0.0)
+    return np.minimum(amplitude, 0.5) * np.sin(2 * np.pi * 2.44e9 * time)
+
+
+def enable(time, t_enable, falling=False):
+    ramp = np.clip((time - t_enable) / 100e-12, 0, 1) * 1.8
+    return 1.8 - ramp if falling else ramp
+
+
+def test_startup_known_answer():
+    t_enable, tau = 10e-9, 4e-9
+    expected = tau * math.log(0.2 / 0.005)
+    measured = vcomeas.startup_time(TIME, growing(TIME, t_enable, tau), enable(TIME, t_enable), 0.9)
+    assert measured == pytest.approx(expected, abs=0.5e-9)
+
+
+def test_startup_twice_as_slow_reads_twice_as_long():
+    fast = vcomeas.startup_time(TIME, growing(TIME, 10e-9, 4e-9), enable(TIME, 10e-9), 0.9)
+    slow = vcomeas.startup_time(TIME, growing(TIME, 10e-9, 8e-9), enable(TIME, 10e-9), 0.9)
+    assert slow / fast == pytest.approx(2, rel=0.05)
+
+
+def test_startup_needs_a_rising_enable():
+    with pytest.raises(MeasureError):
+        vcomeas.startup_time(TIME, growing(TIME, 10e-9, 4e-9), enable(TIME, 10e-9, falling=True) - 1.8, 0.9)
+
+
+def test_startup_without_swing_fails():
+    with pytest.raises(MeasureError):
+        vcomeas.startup_time(TIME, 0.1 * carrier(TIME, 2.44e9), enable(TIME, 10e-9), 0.9)
+
+
+# imbalance and settling
+
+def test_imbalance_known_answer_both_orders():
+    assert vcomeas.imbalance_pct(1.0, 0.9) == pytest.approx(100 * 0.1 / 0.95)
+    assert vcomeas.imbalance_pct(0.9, 1.0) == pytest.approx(100 * 0.1 / 0.95)
+
+
+def test_imbalance_without_swing_fails():
+    with pytest.raises(MeasureError):
+        vcomeas.imbalance_pct(0.0, 0.0)
+
+
+def test_settle_known_answer():
+    time = np.arange(0, 1.5e-6, 50e-12)
+    t_enable, tau = 10e-9, 100e-9
+    body = np.where(time > t_enable, 0.2 * (1 - np.exp(-(time - t_enable) / tau)), 0.0)
+    body = body + 0.004 * np.sin(2 * np.pi * 2.44e9 * time)
+    measured = vcomeas.settle_time(time, body, enable(time, t_enable), 0.9, 5e-3, 50e-9)
+    assert measured == pytest.approx(tau * math.log(0.2 / 0.005), rel=0.03)
+
+
+def test_settle_with_falling_body_reads_the_same():
+    time = np.arange(0, 1.5e-6, 50e-12)
+    body = np.where(time > 10e-9, 0.3 - 0.2 * (1 - np.exp(-(time - 10e-9) / 100e-9)), 0.3)
+    measured = vcomeas.settle_time(time, body, enable(time, 10e-9), 0.9, 5e-3, 50e-9)
+    assert measured == pytest.approx(100e-9 * math.log(0.2 / 0.005), rel=0.03)
+
+
+def test_unsettled_body_fails():
+    time = np.arange(0, 1e-6, 50e-12)
+    body = 0.3 * time / time[-1]
+    with pytest.raises(MeasureError):
+        vcomeas.settle_time(time, body, enable(time, 10e-9), 0.9, 5e-3, 50e-9)
+
+
+def test_cycle_average_of_offset_sine():
+    value = 0.25 + carrier(TIME, 2.44e9)
+    assert vcomeas.cycle_average(TIME, value, carrier(TIME, 2.44e9), 100e-9, 200e-9) == pytest.approx(0.25, abs=1e-3)
+
+
+# band coverage, kvco, drift
+
+def test_coverage_margin_known_answer_both_orders():
+    bands = {"00": [2450e6, 2650e6], "01": [2380e6, 2560e6], "10": [2320e6, 2490e6]}
+    best, code, margins = vcomeas.coverage_margin(bands)
+    assert code == "01"
+    assert best == pytest.approx(20e6)
+    assert margins["10"] == pytest.approx(6.5e6)
+    assert margins["00"] == pytest.approx(-50e6)
+    reordered = dict(reversed(list(bands.items())))
+    assert vcomeas.coverage_margin(reordered)[:2] == (best, code)
+
+
+def test_coverage_margin_negative_when_no_band_covers():
+    best, _, _ = vcomeas.coverage_margin({"00": [2410e6, 2600e6], "11": [2300e6, 2470e6]})
+    assert best == pytest.approx(-10e6)
+
+
+def test_kvco_ratio_known_answer_any_order():
+    vtune = [0.4, 0.6, 0.8, 1.0]
+    freqs = [2400e6, 2440e6, 2520e6, 2560e6]
+    ratio, _ = vcomeas.kvco_ratio(vtune, freqs)
+    assert ratio == pytest.approx(2.0)
+    assert vcomeas.kvco_ratio(vtune[::-1], freqs[::-1])[0] == pytest.approx(2.0)
+
+
+def test_kvco_of_wrong_sign_fails():
+    with pytest.raises(MeasureError):
+        vcomeas.kvco_ratio([0.4, 0.6, 0.8], [2500e6, 2480e6, 2460e6])
+
+
+def test_drift_known_answer_both_orders():
+    assert vcomeas.drift_pct([2440e6, 2464.4e6]) == pytest.approx(1.0)
+    assert vcomeas.drift_pct([2464.4e6, 2440e6]) == pytest.approx(1.0)
+
+
+# inputs
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        vcomeas.read_wrdata(str(tmp_path / "absent.dat"))
+
+
+def test_garbled_number_fails(tmp_path):
+    path = tmp_path / "bad.dat"
+    path.write_text("time v(xp)\n0 0.1\n1e-12 nan?\n")
+    with pytest.raises(MeasureError):
+        vcomeas.read_wrdata(str(path))
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "short.dat"
+    path.write_text("time v(xp) v(xn)\n0 0.1 0.2\n1e-12 0.1\n")
+    with pytest.raises(MeasureError):
+        vcomeas.read_wrdata(str(path))
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "empty.dat"
+    path.write_text("")
+    with pytest.raises(MeasureError):
+        vcomeas.read_wrdata(str(path))
+
+
+def test_garbled_figure_line_fails(tmp_path):
+    path = tmp_path / "tuning.txt"
+    path.write_text("f_band00_lo 2.45e9\nf_band00_hi\n")
+    with pytest.raises(MeasureError):
+        vcomeas.read_figures(str(path))
+
+
+# whole bench scripts
+
+def test_function_bench_end_to_end(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 180e-9, 2e-12)
+    xp = 0.9 + carrier(time, 2.44e9) / 2
+    xn = 0.9 - carrier(time, 2.44e9) / 2
+    div16 = square(time, 2.44e9 / 16)
+    current = np.full_like(time, -5e-3)
+    write_wrdata(tmp_path / "function_normal.dat",
+                 {"time": time, "v(xdut.xp)": xp, "v(xdut.xn)": xn, "v(div16)": div16, "vsup#branch": current})
+    write_wrdata(tmp_path / "function_test.dat",
+                 {"time": time, "v(xdut.xp)": xp, "v(xdut.xn)": xn, "v(div16)": div16})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert vcomeas.main(["vcomeas.py", "function"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["div_ratio"]) == pytest.approx(16, abs=0.02)
+    assert float(figures["div_ratio_test"]) == pytest.approx(16, abs=0.02)
+    assert float(figures["power_mw"]) == pytest.approx(9.0, rel=1e-3)
+
+
+def test_bench_with_missing_output_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vcomeas.main(["vcomeas.py", "function"]) == 1
+
+
+def test_bench_without_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert vcomeas.main(["vcomeas.py", "tuning"]) == 1
