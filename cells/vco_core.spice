@@ -5,7 +5,7 @@ xcvc vcore vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50    $ 5 pF keeps the core's r
 
 * cross-coupled pair
 xmp xp xn vcore vcore sky130_fd_pr__pfet_01v8_lvt w=84 l=0.35 nf=21 ad=12.2 as=12.2 pd=88 ps=88    $ lvt at 0.35 um tracks mn over temperature best in tapsweep
-xmn xn xp vss body sky130_fd_pr__nfet_01v8_lvt w=19.2 l=0.15 nf=6 ad=2.9 as=2.9 pd=23 ps=23    $ centres the oscillating tap on half of vcore with body near 0.2 V
+xmn xn xp vss body sky130_fd_pr__nfet_01v8_lvt w=19.8 l=0.15 nf=6 ad=2.9 as=2.9 pd=23 ps=23    $ centres the oscillating tap on half of vcore with body near 0.2 V
 xdnw body vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=150 perim=50    $ mn's p-well to deep n-well
 xctap tap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
@@ -14,8 +14,8 @@ xcvp xp vgp sky130_fd_pr__cap_mim_m3_1 w=42 l=42    $ 3.6 pF, three and a half t
 xcvn xn vgn sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 xvp vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48 ad=35 as=35 pd=254 ps=254    $ accumulation, source and drain grounded so no channel forms
 xvn vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48 ad=35 as=35 pd=254 ps=254
-xrvp vgp vbias vss sky130_fd_pr__res_high_po w=0.35 l=10
-xrvn vgn vbias vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrvp vgp vbias vss sky130_fd_pr__res_high_po w=0.35 l=40    $ 40 kohm keeps the bias out of the tank q
+xrvn vgn vbias vss sky130_fd_pr__res_high_po w=0.35 l=40    $ 40 kohm keeps the bias out of the tank q
 
 * varactor gate bias
 xrbt vcore vbias vss sky130_fd_pr__res_high_po w=0.35 l=76    $ 0.62 of vcore puts the c-v step mid vtune

@@ -8,8 +8,14 @@ import sys
 LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 
 
+# the same simulator settings as the sign-off runs; hsa changes how multi-finger devices are read
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
 def run(deck, process, vdd, temp, folder, extra=()):
     os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
     name = os.path.splitext(os.path.basename(deck))[0]
     path = os.path.abspath(os.path.join(folder, f"{name}_{process}.sp"))
     root = os.path.abspath(os.getcwd())

@@ -18,6 +18,11 @@ class MeasureError(Exception):
     pass
 
 
+# lumped tank of ind_ct, differential
+TANK_Q = 10.0
+TANK_L = 4e-9
+
+
 # waveform files
 
 def read_wrdata(path):
@@ -42,9 +47,12 @@ def read_wrdata(path):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: value is not finite")
+    step = np.diff(table[:, 0])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # ngspice repeats a time point at some breakpoints
+    table = table[np.concatenate(([True], step > 0))]
     columns = {name: table[:, index] for index, name in enumerate(header)}
-    if np.any(np.diff(columns[header[0]]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
     columns["time"] = columns[header[0]]
     return columns
 
@@ -108,7 +116,7 @@ def div_ratio(time, carrier, divided, start, stop, threshold):
 
 
 def startup_time(time, diff, enable, threshold, swing_pp=0.4):
-    """Enable edge to the first carrier cycle whose differential swing reaches swing_pp."""
+    """Enable edge to the carrier cycle from which the differential swing stays at swing_pp."""
     t_enable = crossings(time, enable, threshold)
     if len(t_enable) == 0:
         raise MeasureError("enable never rises")
@@ -121,10 +129,12 @@ def startup_time(time, diff, enable, threshold, swing_pp=0.4):
         raise MeasureError("no oscillation after enable")
     extremes = v[turn]
     swings = np.abs(np.diff(extremes))
-    hit = np.nonzero(swings >= swing_pp)[0]
-    if len(hit) == 0:
-        raise MeasureError(f"swing never reaches {swing_pp} V")
-    return t[turn[hit[0] + 1]] - t_enable
+    if swings[-1] < swing_pp:
+        raise MeasureError(f"swing does not stay at {swing_pp} V")
+    # a kick from the enable edge can exceed the swing once and decay, so take the last short cycle
+    short = np.nonzero(swings < swing_pp)[0]
+    first = short[-1] + 1 if len(short) else 0
+    return t[turn[first + 1]] - t_enable
 
 
 def peak_to_peak(time, value, start, stop):
@@ -202,6 +212,22 @@ def drift_pct(freqs):
     return 100 * (np.max(f) - np.min(f)) / np.min(f)
 
 
+def leeson_dbc(offset, carrier, amplitude, noise_current, quality, inductance, kelvin):
+    """Leeson estimate of single-sideband phase noise in dBc/Hz.
+
+    The noise factor is the tank's total equivalent noise current over that of its own
+    loss alone, and the carrier power is that of the differential amplitude in the same loss.
+    """
+    if min(offset, carrier, amplitude, noise_current, quality, inductance, kelvin) <= 0:
+        raise MeasureError("leeson inputs must be positive")
+    boltzmann = 1.380649e-23
+    parallel = quality * 2 * math.pi * carrier * inductance
+    factor = noise_current ** 2 / (4 * boltzmann * kelvin / parallel)
+    power = amplitude ** 2 / (2 * parallel)
+    ratio = 2 * factor * boltzmann * kelvin / power * (1 + (carrier / (2 * quality * offset)) ** 2)
+    return 10 * math.log10(ratio), factor
+
+
 # bench scripts
 
 def run_folder():
@@ -211,22 +237,27 @@ def run_folder():
     return folder
 
 
-def read_figures(path):
-    """`name value` lines written by a deck with echo into a file."""
+def log_figures(path, prefix):
+    """`name = value` lines of the deck's own log whose name starts with prefix."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     figures = {}
     with open(path) as handle:
         for number, line in enumerate(handle, start=1):
-            fields = line.split()
-            if not fields:
+            if not line.startswith(prefix):
                 continue
-            if len(fields) != 2:
-                raise MeasureError(f"{path}:{number}: expected name and value")
+            fields = line.split()
+            if len(fields) != 3 or fields[1] != "=":
+                raise MeasureError(f"{path}:{number}: expected name = value")
             try:
-                figures[fields[0]] = float(fields[1])
+                value = float(fields[2])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+            if not math.isfinite(value) or value <= 0:
+                raise MeasureError(f"{path}:{number}: {fields[0]} is not a positive frequency")
+            figures[fields[0]] = value
+    if not figures:
+        raise MeasureError(f"{path}: no {prefix} figures")
     return figures
 
 
@@ -265,12 +296,12 @@ def bench_startup(folder):
 
 
 def bench_tuning(folder):
-    figures = read_figures(os.path.join(folder, "tuning.txt"))
+    figures = log_figures(os.path.join(folder, "run.log"), "f_band")
     bands = {}
     for key, value in figures.items():
-        if not key.startswith("f_band"):
+        code = key[len("f_band_lo"):]
+        if key[:len("f_band_lo")] not in ("f_band_lo", "f_band_hi") or len(code) != 2 or set(code) - set("01"):
             raise MeasureError(f"unexpected figure {key}")
-        code = key[len("f_band"):].split("_")[0]
         bands.setdefault(code, []).append(value)
     best, code, margins = coverage_margin(bands)
     for each in sorted(margins):
@@ -281,8 +312,8 @@ def bench_tuning(folder):
 
 
 def bench_kvco(folder):
-    figures = read_figures(os.path.join(folder, "kvco.txt"))
-    points = sorted((float(key[len("f_"):]) / 1000, value) for key, value in figures.items())
+    figures = log_figures(os.path.join(folder, "run.log"), "f_mv")
+    points = [(float(key[len("f_mv"):]) / 1000, value) for key, value in figures.items()]
     ratio, kvco = kvco_ratio([p[0] for p in points], [p[1] for p in points])
     emit("kvco_max_mhz_per_v", float(np.max(kvco)) / 1e6)
     emit("kvco_min_mhz_per_v", float(np.min(kvco)) / 1e6)
@@ -290,9 +321,9 @@ def bench_kvco(folder):
 
 
 def bench_tempco(folder):
-    figures = read_figures(os.path.join(folder, "tempco.txt"))
-    if not figures:
-        raise MeasureError("no temperatures")
+    figures = log_figures(os.path.join(folder, "run.log"), "f_temp")
+    if len(figures) != 2:
+        raise MeasureError("expected frequencies at two temperatures")
     emit("drift_pct", drift_pct(list(figures.values())))
 
 
@@ -312,7 +343,19 @@ def bench_imbalance(folder):
     emit("settle_ns", settle_time(t, body, column(data, "en"), vdd / 2, 5e-3, 20e-9) * 1e9)
 
 
+def bench_noise(folder):
+    figures = {}
+    for name in ("carrier_hz", "amplitude_diff_v", "noise_current_a"):
+        figures.update(log_figures(os.path.join(folder, "run.log"), name))
+    kelvin = 273.15 + float(os.environ.get("SIGNOFF_TEMP", "27"))
+    phase_noise, factor = leeson_dbc(1e6, figures["carrier_hz"], figures["amplitude_diff_v"],
+                                     figures["noise_current_a"], TANK_Q, TANK_L, kelvin)
+    emit("noise_factor", factor)
+    emit("pn_1mhz_dbc", phase_noise)
+
+
 BENCHES = {
+    "noise": bench_noise,
     "function": bench_function,
     "startup": bench_startup,
     "tuning": bench_tuning,

@@ -77,6 +77,13 @@ def test_startup_twice_as_slow_reads_twice_as_long():
     assert slow / fast == pytest.approx(2, rel=0.05)
 
 
+def test_startup_ignores_a_decaying_kick():
+    t_enable, tau = 10e-9, 4e-9
+    kick = np.where(TIME > t_enable, 0.6 * np.exp(-(TIME - t_enable) / 0.5e-9), 0.0) * np.sin(2 * np.pi * 2.44e9 * TIME)
+    measured = vcomeas.startup_time(TIME, growing(TIME, t_enable, tau) + kick, enable(TIME, t_enable), 0.9)
+    assert measured == pytest.approx(tau * math.log(0.2 / 0.005), abs=0.5e-9)
+
+
 def test_startup_needs_a_rising_enable():
     with pytest.raises(MeasureError):
         vcomeas.startup_time(TIME, growing(TIME, 10e-9, 4e-9), enable(TIME, 10e-9, falling=True) - 1.8, 0.9)
@@ -184,6 +191,19 @@ def test_short_row_fails(tmp_path):
         vcomeas.read_wrdata(str(path))
 
 
+def test_repeated_time_point_is_dropped(tmp_path):
+    path = tmp_path / "repeat.dat"
+    path.write_text("time v(xp)\n0 0.1\n1e-12 0.2\n1e-12 0.2\n2e-12 0.3\n")
+    assert len(vcomeas.read_wrdata(str(path))["time"]) == 3
+
+
+def test_backward_time_fails(tmp_path):
+    path = tmp_path / "backward.dat"
+    path.write_text("time v(xp)\n0 0.1\n2e-12 0.2\n1e-12 0.3\n")
+    with pytest.raises(MeasureError):
+        vcomeas.read_wrdata(str(path))
+
+
 def test_empty_file_fails(tmp_path):
     path = tmp_path / "empty.dat"
     path.write_text("")
@@ -192,10 +212,39 @@ def test_empty_file_fails(tmp_path):
 
 
 def test_garbled_figure_line_fails(tmp_path):
-    path = tmp_path / "tuning.txt"
-    path.write_text("f_band00_lo 2.45e9\nf_band00_hi\n")
+    path = tmp_path / "run.log"
+    path.write_text("f_band00_lo_hz = 2.45e9\nf_band00_hi_hz = \n")
     with pytest.raises(MeasureError):
-        vcomeas.read_figures(str(path))
+        vcomeas.log_figures(str(path), "f_band")
+
+
+def test_failed_measure_in_log_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("f_band00_lo_hz = 2.45e9\nf_band00_hi_hz = -1.2e+09\n")
+    with pytest.raises(MeasureError):
+        vcomeas.log_figures(str(path), "f_band")
+
+
+def test_tuning_bench_end_to_end(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(
+        "Circuit: codrift-vco tuning\n"
+        "f_band_lo00 = 2.45e9\nf_band_hi00 = 2.65e9\n"
+        "f_band_lo01 = 2.38e9\nf_band_hi01 = 2.56e9\n"
+        "f_band_lo10 = 2.32e9\nf_band_hi10 = 2.49e9\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vcomeas.main(["vcomeas.py", "tuning"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["coverage_margin_mhz"]) == pytest.approx(20)
+    assert float(figures["best_band"]) == 1
+
+
+def test_kvco_bench_end_to_end(tmp_path, monkeypatch, capsys):
+    lines = [f"f_mv{400 + 100 * step} = {2400e6 + 50e6 * step + 5e6 * step * step:.6e}" for step in range(11)]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vcomeas.main(["vcomeas.py", "kvco"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["kvco_ratio"]) == pytest.approx(145 / 55, rel=1e-4)
 
 
 # whole bench scripts
@@ -227,3 +276,28 @@ def test_bench_with_missing_output_fails(tmp_path, monkeypatch):
 def test_bench_without_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert vcomeas.main(["vcomeas.py", "tuning"]) == 1
+
+
+# phase noise
+
+def test_leeson_known_answer():
+    # a noiseless core (factor 1), 1 V differential amplitude, 2.44 GHz, Q 10, 4 nH, 300 K
+    parallel = 10 * 2 * math.pi * 2.44e9 * 4e-9
+    tank_current = math.sqrt(4 * 1.380649e-23 * 300 / parallel)
+    value, factor = vcomeas.leeson_dbc(1e6, 2.44e9, 1.0, tank_current, 10, 4e-9, 300)
+    assert factor == pytest.approx(1.0)
+    power = 1.0 / (2 * parallel)
+    expected = 10 * math.log10(2 * 1.380649e-23 * 300 / power * (1 + (2.44e9 / (2 * 10 * 1e6)) ** 2))
+    assert value == pytest.approx(expected, abs=0.01)
+    assert -140 < value < -120
+
+
+def test_leeson_doubled_noise_current_costs_6_db():
+    base, _ = vcomeas.leeson_dbc(1e6, 2.44e9, 1.0, 2e-11, 10, 4e-9, 300)
+    noisy, _ = vcomeas.leeson_dbc(1e6, 2.44e9, 1.0, 4e-11, 10, 4e-9, 300)
+    assert noisy - base == pytest.approx(6.02, abs=0.01)
+
+
+def test_leeson_rejects_negative_input():
+    with pytest.raises(MeasureError):
+        vcomeas.leeson_dbc(1e6, 2.44e9, -1.0, 2e-11, 10, 4e-9, 300)

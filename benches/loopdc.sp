@@ -1,0 +1,80 @@
+correction loop clamp and test mode
+.include cells/ind_ct.spice
+
+* supply and controls
+vsup vdd 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en 1k
+venb en_b_src 0 0
+renb en_b_src en_b 1k
+vatb atb_on_src 0 {vdd}
+ratb atb_on_src atb_on 1k
+vatbb atb_on_b_src 0 0
+ratbb atb_on_b_src atb_on_b 1k
+vcen core_en_b_src 0 0
+rcen core_en_b_src core_en_b 1k
+vb0 bank0_src 0 {vdd}
+rb0 bank0_src bank0 1k
+vb1 bank1_src 0 0
+rb1 bank1_src bank1 1k
+vb0b bank0_b_src 0 0
+rb0b bank0_b_src bank0_b 1k
+vb1b bank1_b_src 0 {vdd}
+rb1b bank1_b_src bank1_b 1k
+vtune vtune_src 0 0.9
+rtune vtune_src vtune 1k
+
+* loop_on and loop_on_b, swapped between rails by resistor values
+rlon_hi vdd loop_on 1k
+rlon_lo loop_on 0 1e12
+rlonb_hi vdd loop_on_b 1e12
+rlonb_lo loop_on_b 0 1k
+
+* tap input, from the core or forced well above half of vcore
+rlink tap tap_in 1
+vforce force_src 0 1.3
+rforce force_src tap_in 1e12
+
+* core as the body and vcore load
+xcore vdd 0 core_en_b vtune bank0 bank1 bank0_b bank1_b xp xn tap vcore body vco_core
+xind xp tap xn ind_ct
+xloop vdd 0 vcore tap_in body loop_on loop_on_b atb_on atb_on_b ib_loop atb0 atb1 sdc_loop
+xbias vdd 0 en en_b ib_loop ib_buf ib_div ib_c2c vco_bias
+
+* atb and bias loads
+ca0 atb0 0 2p
+ra0 atb0 0 10meg
+ca1 atb1 0 2p
+ra1 atb1 0 10meg
+xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xddiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdc2c ib_c2c ib_c2c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+set num_threads=1
+save body tap vcore @m.xloop.xmcs.msky130_fd_pr__nfet_01v8[id] @m.xloop.xmt.msky130_fd_pr__pfet_01v8[id]
+
+* rest, loop closed on the core
+op
+let clamp_rest = 100*@m.xloop.xmcs.msky130_fd_pr__nfet_01v8[id]/@m.xloop.xmt.msky130_fd_pr__pfet_01v8[id]
+let body_rest = v(body)
+echo "body_rest_v = $&body_rest"
+echo "clamp_rest_pct = $&clamp_rest"
+
+* tap forced high
+alter @rlink[resistance] = 1e12
+alter @rforce[resistance] = 1k
+op
+let body_max = v(body)
+echo "body_max_v = $&body_max"
+
+* test mode
+alter @rlon_hi[resistance] = 1e12
+alter @rlon_lo[resistance] = 1k
+alter @rlonb_hi[resistance] = 1k
+alter @rlonb_lo[resistance] = 1e12
+op
+let body_test = 1000*v(body)
+echo "body_test_mv = $&body_test"
+.endc
+.end

@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, once by reviewers who had only the specification,
+the plan and the locked limits (R1 to R19), and again by a second reading of the plan (C1 to C5). Each
+row gives the failing case, its severity (S serious, m minor), what was done and the test or run that
+covers it. Where a part is not built yet the row says so and the item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 32 32 27
+
+   * - Id
+     - Sev
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - S
+     - pfet_01v8 drifts two to three times faster with temperature than nfet_01v8_lvt, so an
+       unmatched core's tap moves 90 to 330 mV over -40 to 85 C and the loop rails.
+     - tapsweep came first. MP is a pfet_01v8_lvt at L = 0.35 um, which gave the smallest span of the
+       candidates. The drift still exceeds the loop's reach (see C1, C2), which stays open.
+     - doc/tapsweep.rst (``make tapsweep``); loop and imbalance benches at ss and ff, listed as
+       pending until they pass
+   * - R2
+     - S
+     - The OTA mirror leaves saturation below about 0.12 V of body and the loop gain collapses.
+     - OTA with 30 uA per branch, pair at L = 2 um, mirror at L = 4 um. The settled body must lie
+       between 0.12 and 0.30 V.
+     - loop bench dc_gain_db; project row body_window on every imbalance run
+   * - R3
+     - S
+     - A passive clamp moves 130 to 170 mV over corners and steals a third of the OTA current at rest.
+     - Active clamp: a weak-inversion pair compares the body with 0.193 vdd and steals OTA current
+       above it, with a dead-zone sink so that it is silent at rest.
+     - body_clamp row (loopdc body_max_v), loopdc clamp_rest_pct
+   * - R4
+     - S
+     - A start-up margin of 2.5 at ss cold needs 3 to 3.7 mA and breaks the 11 mW row.
+     - Core at about 2.4 mA at tt. The header's enable edge kicks the tank, which swings beyond
+       400 mV within about a nanosecond at tt.
+     - startup rows at both vtune ends; power row
+   * - R5
+     - S
+     - vco_buf driving cml_div2 directly leaves its clock pair in triode at tt and starved at ss.
+     - The clock is MIM-coupled inside cml_div2 and biased near 0.6 vdd through res_high_po.
+     - function row, div_ratio_test in test mode
+   * - R6
+     - S
+     - With a dead core a balanced clock lets cml_div2 free-run and the self-test passes a dead part.
+     - The static offset sits in cml_div2 after its coupling MIMs, as clock bias levels 0.073 vdd apart
+       (C4). The self-test bench case comes with the self-test logic.
+     - project row dead_core_static (deadcore bench, divider toggling first); self-test case pending
+   * - R7
+     - S
+     - A stopped div16 keeps its last count and st_flag stays low.
+     - Not built yet: the self-test logic comes later, with the counter cleared from the ref_clk domain.
+     - pending (selftest rows)
+   * - R8
+     - m
+     - The header drop moves the symmetric point to half of vcore.
+     - The reference string runs from vcore.
+     - swing_imbalance row
+   * - R9
+     - m
+     - vco_buf's tail runs out of headroom at ss with inputs at 0.70 V.
+     - The pair is MIM-coupled and biased at 0.7 vdd, so the tank's level no longer sets its headroom.
+     - function row at ss (normal and test mode)
+   * - R10
+     - m
+     - The atb gate reads the tap in its dead zone and a 1 Mohm load eats loop gain.
+     - lvt transmission gates, bench load 2 pF and 10 Mohm. atb1 carries the tap itself.
+     - loop bench with atb loaded and open
+   * - R11
+     - m
+     - Off bank switch drains swing around 0 V and forward-bias every cycle.
+     - Off nodes are biased, but at half supply (C3), not at vdd.
+     - tuning bench; ``make bankstress``
+   * - R12
+     - m
+     - A filter resistor on one side only makes the divider ratios unequal and rails the loop.
+     - Both strings use the same unit resistor, and each string's Thevenin resistance forms the
+       low-pass with a MIM. The tap string divides by 2 and the vcore string by 4.
+     - loop bench body_rest_v
+   * - R13
+     - m
+     - 3 mV of OTA and divider offset is comparable to the loop's reach.
+     - Large pair and mirror, wide resistors. The reach is now known to be smaller still (C1).
+     - swing_imbalance and body_window rows with 8 mismatch samples
+   * - R14
+     - m
+     - The default step reads 2.44 GHz 1.5% low, and the plan's runs were long.
+     - 5 ps maximum step in every frequency bench. Tuning runs one transient per band with vtune
+       stepped, kvco one transient. CPU time is recorded in the README.
+     - README, CPU time table
+   * - R15
+     - m
+     - The MIM edge term spreads the unit by +14%/-13% and code 00 at ss is thin.
+     - The tuning bench prints the margin and range of every code.
+     - band_coverage row
+   * - R16
+     - m
+     - A 16-cycle window resolves only ±16 MHz.
+     - Not built yet: 64-cycle window and 10-bit limits in the self-test logic.
+     - pending (selftest rows)
+   * - R17
+     - m
+     - The first window counts during start-up.
+     - Not built yet: the first window opens 16 ref_clk cycles after reset release.
+     - pending (selftest rows)
+   * - R18
+     - m
+     - st_flag low at reset reads as a pass.
+     - Not built yet: st_flag high from reset.
+     - pending (selftest_reset)
+   * - R19
+     - m
+     - With en low cml2cmos loses bias and TSPC nodes float, drawing crowbar current.
+     - cml2cmos output forced high with en low, tspc_div8 held in reset from en with keepers. The bias
+       strings were lengthened after the first run drew 29 uA.
+     - project row off_current (function bench, en low for the first 20 ns)
+   * - C1
+     - S
+     - Loop reach and phase margin taken from the silent core. Oscillating, the tap moves by tens of
+       mV and the body-to-tap gain falls, so the body may rest on a limit with the loop dead.
+     - Held. The oscillating body-to-tap gain is about -0.035 V/V against -0.05 to -0.09 at DC. MN was
+       sized for a centred oscillating tap. The loop bench takes its operating point and gain from the
+       oscillating core, and every imbalance run must settle its body inside 0.12 to 0.30 V.
+     - loop bench (core_gain_osc, tap_shift_osc_mv); project row body_window
+   * - C2
+     - S
+     - sf and fs move the tap by tens of mV, beyond the loop's reach.
+     - Held and still open. sf and fs were added to tapsweep: the offset spans -86 to +115 mV there,
+       against about ±4 mV of oscillating reach. A second actuator is an architecture change and is not
+       made in this phase.
+     - doc/tapsweep.rst; pending row for the imbalance crossings at sf and fs
+   * - C3
+     - S
+     - Off bank nodes pulled to vdd peak near 2.6 V at 1.98 V.
+     - Held and fixed. Off nodes are biased at half of the bank-off drive through res_high_po. At ff,
+       1.98 V, 85 C, band 00, the switch nodes stay between 0.27 and 1.91 V.
+     - ``make bankstress``
+   * - C4
+     - S
+     - The offset ahead of cml_div2's coupling MIMs decays, and a dead part free-runs.
+     - Held and fixed. The offset is two unequal clock bias levels after the MIMs (0.073 vdd), and the
+       deadcore bench runs the carrier first so that the divider is toggling when the core dies.
+     - project row dead_core_static
+   * - C5
+     - S
+     - The 2 pF atb load stabilises the loop, and the open bus in use has less margin.
+     - Held. The loop bench runs with atb loaded and open and reports the lower margin.
+     - loop_phase_margin row

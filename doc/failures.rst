@@ -1,0 +1,105 @@
+Design failures
+===============
+
+Each failure met while building the first schematic, with its cause and the fix that was made.
+
+Core and tank
+-------------
+
+Carrier 12% high
+   The first core oscillated at 2.735 GHz at vtune 0.9 V, band 01, and tuned only 8.1% at 1.8 V.
+   The tank had too little varactor and fixed capacitance. The varactors were widened from 160 um to
+   240 um (coupling MIM from 34 um to 42 um square) and the fixed MIM was enlarged. The band 01 range
+   became 2.47 to 2.76 GHz on the core alone, 12%.
+
+Oscillating tap far below half of vcore
+   With MN at 29 um the averaged tap sat 40 to 50 mV below half of vcore while oscillating, although
+   the silent DC point was near centre. Clipping against the supply shifts the average, and the body
+   moves the oscillating tap only about 0.035 V/V, against 0.07 to 0.09 V/V at DC. The loop would have
+   railed the body at 0 V. MN was narrowed to 19.2 um, then 19.8 um, so that the oscillating tap is
+   centred with the body inside its window.
+
+Body resting on the clamp knee
+   With MN at 19.2 um the whole macro settled its body at 0.31 to 0.33 V at tt, close to the clamp knee
+   (0.35 V at 1.8 V). MN was widened to 19.8 um.
+
+Varactor bias resistors sized at the wrong sheet resistance
+   res_high_po was first taken as 2 kohm/sq, but it is about 0.32 kohm/sq (about 1 kohm per um at
+   0.35 um width). The varactor gate resistors came out at 9 kohm and loaded the tank. They were
+   lengthened to 40 um.
+
+Correction loop and bias
+------------------------
+
+Loop railed by equal divider ratios
+   Dividing the tap and vcore by the same ratio regulated the tap to vcore. The reference string is
+   now 3:1 of the same unit resistor (vcore/4) against 2:2 on the tap (tap/2).
+
+Clamp current at rest
+   A 10 uA clamp pair without a dead zone sank 1.7 uA with the body 73 mV below its knee. The pair was
+   moved into weak inversion and a dead-zone sink biased from the OTA mirror was added (mirror 1:20).
+
+Mirror offset
+   The five-transistor OTA's mirror at 2 um length sank 3% less on the output side, about 5 mV at the
+   tap. The mirror was lengthened to 4 um.
+
+Model bin fault in vco_bias
+   nfet_01v8 at w=4, l=1 with two 2 um fingers falls in a bin with negative Dsub and aborts the
+   netlist. A single 4 um finger at l=2 is used.
+
+Carrier path
+------------
+
+Buffer starved at ss
+   A DC-coupled lvt pair cannot run from a tank resting at 0.70 V at ss and -40 C, because it needs
+   about 0.8 V of gate drive. The tail went into triode and the buffer drew 0.26 mA. The pair is now
+   MIM-coupled and biased at 0.7 vdd through res_high_po.
+
+Buffer bias divider inverted
+   The first gate-bias divider had its two resistors swapped (gates at 0.35 vdd, tail at 40 mV).
+
+Divider resting balanced
+   With 4 um latch pairs cml_div2 sat at a balanced state under a full clock. The data pairs are now
+   6 um, the latch pairs 8 um, the clock pairs 16 um, with 1 kohm loads.
+
+Divider free-running with a dead core
+   A 14 mV clock offset, and even 66 mV at tt, did not stop cml_div2 from free-running near 1 GHz with
+   no carrier, because the clock pair in weak inversion splits only 30/70. The two clock bias dividers
+   after the coupling MIMs now differ by 0.073 vdd (131 mV at 1.8 V).
+
+Floating TSPC nodes
+   With the carrier stopped one node per TSPC stage floats. At ff and 85 C a node drifted to mid-rail
+   within 100 ns and stage 3 rang near 3 GHz (48 div16 edges). Weak keepers were added. A full keeper
+   on the first node then held it at 0.73 V at ss and stopped the divider, so its NMOS is clocked.
+
+Crowbar in cml2cmos with en low
+   Pulling the amplifier node low with en low opened a 184 uA path at ff. The node is pulled up
+   instead, so the output rests high while tspc_div8 is held in reset.
+
+Off current
+   The bias strings of vco_buf and cml_div2 ran from vdd and drew 29 uA with en low. They were made
+   eight and six times longer (4.5 uA in all).
+
+Benches and measures
+--------------------
+
+Temperature ignored after reset
+   The tempco bench read the same frequency at -40 and 85 C because ``reset`` restored the deck's own
+   temperature. The temperature is now set with ``option temp`` and the transient runs without a reset.
+
+Start-up read from the enable kick
+   The header's turn-on kicks the tank by more than 400 mV differential within a nanosecond. The
+   start-up measure now takes the cycle from which the swing stays above 400 mV.
+
+Repeated time points
+   ngspice writes some breakpoints twice, which the waveform reader first rejected as time not
+   increasing. Repeated points are now dropped and only time running backwards is an error.
+
+AC loop gain on a different operating point
+   A transient run before the AC in one deck left the AC at another silent DC point (core gain -0.004
+   instead of -0.07). The AC runs come first.
+
+Simulator settings
+   Sign-off runs ngspice with ``ngbehavior=hsa``, under which multi-finger devices carry about 15% less
+   current than in plain ngspice. The plain sweeps (tapsweep, C-V, bank stress) now use the same
+   settings.
