@@ -38,7 +38,6 @@ wrdata function_normal.dat v(xdut.xp) v(xdut.xn) v(div16) vsup#branch
 
 let vhigh = @vsup[dc]
 alter vtest dc = $&vhigh
-reset
 save v(xdut.xp) v(xdut.xn) v(div16)
 tran 2p 200n 0 5p
 wrdata function_test.dat v(xdut.xp) v(xdut.xn) v(div16)

@@ -32,14 +32,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.xp) v(xdut.xn) v(en)
-tran 2p 50n 0 5p
+tran 2p 170n 0 5p
 wrdata startup_low.dat v(xdut.xp) v(xdut.xn) v(en)
 
 let high = @vhigh[dc]
 alter vtune dc = $&high
-reset
 save v(xdut.xp) v(xdut.xn) v(en)
-tran 2p 50n 0 5p
+tran 2p 170n 0 5p
 wrdata startup_high.dat v(xdut.xp) v(xdut.xn) v(en)
 .endc
 .end

@@ -45,7 +45,6 @@ foreach code 00 01 10 11
     alter vb1 dc = $&high
     alter vb0 dc = $&high
   end
-  reset
   save v(xdut.xp) v(xdut.xn)
   tran 2p 80n 0 5p
   let vd = v(xdut.xp) - v(xdut.xn)

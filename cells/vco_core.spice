@@ -4,8 +4,8 @@ xmh vcore en_b vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=58 as=58 pd
 xcvc vcore vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50    $ 5 pF keeps the core's ripple current local
 
 * cross-coupled pair
-xmp xp xn vcore vcore sky130_fd_pr__pfet_01v8_lvt w=84 l=0.35 nf=21 ad=12.2 as=12.2 pd=88 ps=88    $ lvt at 0.35 um tracks mn over temperature best in tapsweep
-xmn xn xp vss body sky130_fd_pr__nfet_01v8_lvt w=19.8 l=0.15 nf=6 ad=2.9 as=2.9 pd=23 ps=23    $ centres the oscillating tap on half of vcore with body near 0.2 V
+xmp xp xn vcore vcore sky130_fd_pr__pfet_01v8_lvt w=132 l=0.35 nf=33 ad=19.1 as=19.1 pd=138 ps=138    $ lvt at 0.35 um tracks mn over temperature best in tapsweep; width for start-up at ss, cold, vtune 0.2 V
+xmn xn xp vss body sky130_fd_pr__nfet_01v8_lvt w=27.6 l=0.15 nf=8 ad=4.0 as=4.0 pd=32 ps=32    $ centres the oscillating tap on half of vcore with body near 0.2 V
 xdnw body vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=150 perim=50    $ mn's p-well to deep n-well
 xctap tap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
@@ -45,6 +45,6 @@ xrm1t bank1_b mid1 vss sky130_fd_pr__res_high_po w=0.35 l=80
 xrm1b mid1 vss vss sky130_fd_pr__res_high_po w=0.35 l=80
 
 * fixed tank capacitance
-xcfp xp vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-xcfn xn vss sky130_fd_pr__cap_mim_m3_1 w=24.2 l=24.2
+xcfp xp vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
+xcfn xn vss sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
 .ends
