@@ -17,10 +17,10 @@ xrr4 refd vss vss sky130_fd_pr__res_high_po w=1.41 l=110
 xcr refd vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * ota
-xm1 dm tapd cs cs sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17 as=17 pd=130 ps=130
-xm2 body refd cs cs sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17 as=17 pd=130 ps=130
-xmn1 dm dm vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=6 ad=8.7 as=8.7 pd=64 ps=64    $ long for output resistance at a low body
-xmn2 body dm vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=6 ad=8.7 as=8.7 pd=64 ps=64
+xm1 dm tapd cs cs sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=24 ad=35 as=35 pd=260 ps=260    $ weak inversion for gm
+xm2 body refd cs cs sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=24 ad=35 as=35 pd=260 ps=260
+xmn1 dm dm vss vss sky130_fd_pr__nfet_01v8_lvt w=480 l=4 nf=48 ad=70 as=70 pd=500 ps=500    $ lvt and wide so the diode sits near the body, which sets the systematic offset
+xmn2 body dm vss vss sky130_fd_pr__nfet_01v8_lvt w=480 l=4 nf=48 ad=70 as=70 pd=500 ps=500
 xcb body vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32    $ dominant pole, carrier ripple
 
 * clamp
@@ -30,7 +30,7 @@ xmcf cfoot loop_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xmct cc ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23
 xmc1 vss body cc cc sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=5.8 pd=44 ps=44    $ weak inversion for a sharp knee
 xmc2 cd cref cc cc sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=5.8 pd=44 ps=44
-xmcz cd dm vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6    $ dead zone, keeps the clamp silent at rest
+xmcz cd dm vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=8 ad=11.6 as=11.6 pd=88 ps=88    $ dead zone, keeps the clamp silent at rest
 xmcd cd cd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcs body cd vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=5.8 pd=44 ps=44    $ twenty times, outruns the whole ota tail
 

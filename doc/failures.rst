@@ -19,9 +19,11 @@ Oscillating tap far below half of vcore
    railed the body at 0 V. MN was narrowed to 19.2 um, then 19.8 um, so that the oscillating tap is
    centred with the body inside its window.
 
-Body resting on the clamp knee
-   With MN at 19.2 um the whole macro settled its body at 0.31 to 0.33 V at tt, close to the clamp knee
-   (0.35 V at 1.8 V). MN was widened to 19.8 um.
+No start-up at ss
+   With MN at 19.8 um and MP at 84 um the core did not start at ss, -40 C, 1.62 V with vtune at 0.2 V
+   and the body at 0 V. The enable kick decayed within 20 ns, because the varactors at full
+   accumulation load the tank most there. MN was widened to 28.8 um and MP to 132 um, which raises the
+   core to about 3.1 mA at tt. The fixed MIM was trimmed to hold the band plan.
 
 Varactor bias resistors sized at the wrong sheet resistance
    res_high_po was first taken as 2 kohm/sq, but it is about 0.32 kohm/sq (about 1 kohm per um at
@@ -42,6 +44,19 @@ Clamp current at rest
 Mirror offset
    The five-transistor OTA's mirror at 2 um length sank 3% less on the output side, about 5 mV at the
    tap. The mirror was lengthened to 4 um.
+
+Loop resting on the clamp
+   The five-transistor OTA's nfet_01v8 mirror held its diode near 0.6 V while the body rests near
+   0.2 to 0.35 V. The drain voltage mismatch gave a systematic offset of about 16 mV at the tap, and
+   the body rested on the clamp with no loop gain (-48 dB). The mirror is now a wide nfet_01v8_lvt
+   (480 um at 4 um) so that its diode sits near the body, and the pair was widened to 240 um for gm.
+   The loop then has a unity-gain crossing at tt, but its DC gain is only about 3 dB, because the
+   oscillating core moves its tap by only 0.03 V per volt of body. This stays open.
+
+Two-stage OTA not adopted
+   A two-stage OTA tried outside the project reached an OTA gain of about 300, but the silent core's
+   body showed about -2.4 uS of small-signal conductance, more than the second stage's output
+   conductance, so the silent loop gain went negative. The architecture also names a single stage.
 
 Model bin fault in vco_bias
    nfet_01v8 at w=4, l=1 with two 2 um fingers falls in a bin with negative Dsub and aborts the
@@ -95,9 +110,19 @@ Repeated time points
    ngspice writes some breakpoints twice, which the waveform reader first rejected as time not
    increasing. Repeated points are now dropped and only time running backwards is an error.
 
+Alter undone by reset
+   ``reset`` after ``alter`` restored the original source values. The tuning bench read the same range
+   for all four bands, the start-up bench ran both runs at vtune_lo, and the function bench's test-mode
+   run stayed in normal mode. The resets were removed.
+
 AC loop gain on a different operating point
-   A transient run before the AC in one deck left the AC at another silent DC point (core gain -0.004
-   instead of -0.07). The AC runs come first.
+   An operating point computed after the oscillating transient latched the closed-loop core (body
+   0.128 V instead of 0.356 V). The loop bench resets the circuit before its operating point.
+
+Varactor bias drift in the loop bench
+   The varactor gate bias settles for about 200 ns and moves the oscillating tap by about 1 mV, a 10%
+   error on a body step taken in one core. The loop bench runs two open-loop cores, one at each body,
+   from one enable edge and averages both over the same window.
 
 Simulator settings
    Sign-off runs ngspice with ``ngbehavior=hsa``, under which multi-finger devices carry about 15% less
