@@ -1,6 +1,6 @@
 .subckt vco_core vdd vss en_b vtune bank0 bank1 bank0_b bank1_b xp xn tap vcore body
 * enable header
-xmh vcore en_b vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=58 as=58 pd=410 ps=410    $ about 30 mV drop at 2.6 mA
+xmh vcore en_b vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=60 ad=87 as=87 pd=620 ps=620    $ about 30 mV drop at 3.1 mA; 0.25 um keeps the off leakage at ff, 85 C under 1 nA
 xcvc vcore vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50    $ 5 pF keeps the core's ripple current local
 
 * cross-coupled pair

@@ -1,6 +1,6 @@
 .subckt vco_ctrl vdd vss en test band1 band0 en_i en_b loop_on loop_on_b bank1 bank0 bank1_b bank0_b
 * enable
-xmen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32    $ drives the 0.5 pF header gate in about 100 ps
+xmen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32    $ drives the 1.3 pF header gate in about 200 ps
 xmen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmei_p en_i en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmei_n en_i en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -26,8 +26,10 @@ covers it. Where a part is not built yet the row says so and the item stands in 
    * - R2
      - S
      - The OTA mirror leaves saturation below about 0.12 V of body and the loop gain collapses.
-     - OTA with 30 uA per branch, pair at L = 2 um, mirror at L = 4 um. The settled body must lie
-       between 0.12 and 0.30 V.
+     - OTA with 30 uA per branch, pfet_01v8_lvt pair at L = 2 um, wide nfet_01v8_lvt mirror at
+       L = 4 um so that its diode sits near the body. The settled body must lie between 0.12 and
+       0.30 V. Still open: the DC loop gain is about 3 dB at tt and below 0 dB at ss and ff, because the
+       oscillating core moves its tap by only 0.02 to 0.04 V per volt of body.
      - loop bench dc_gain_db; project row body_window on every imbalance run
    * - R3
      - S
@@ -124,9 +126,10 @@ covers it. Where a part is not built yet the row says so and the item stands in 
      - S
      - Loop reach and phase margin taken from the silent core. Oscillating, the tap moves by tens of
        mV and the body-to-tap gain falls, so the body may rest on a limit with the loop dead.
-     - Held. The oscillating body-to-tap gain is about -0.035 V/V against -0.05 to -0.09 at DC. MN was
-       sized for a centred oscillating tap. The loop bench takes its operating point and gain from the
-       oscillating core, and every imbalance run must settle its body inside 0.12 to 0.30 V.
+     - Held. The oscillating body-to-tap gain is -0.023 to -0.042 V/V against -0.06 to -0.08 silent,
+       and the oscillating tap sits 23 to 42 mV below the silent one. The loop bench takes its operating
+       point and gain from the oscillating core, and every imbalance run must settle its body inside
+       0.12 to 0.30 V. The loop has a crossing at tt only, so the row stays open.
      - loop bench (core_gain_osc, tap_shift_osc_mv); project row body_window
    * - C2
      - S

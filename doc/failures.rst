@@ -93,7 +93,9 @@ Crowbar in cml2cmos with en low
 
 Off current
    The bias strings of vco_buf and cml_div2 ran from vdd and drew 29 uA with en low. They were made
-   eight and six times longer (4.5 uA in all).
+   eight and six times longer (4.5 uA in all at tt). At ff and 85 C the macro still drew 15.3 uA, of
+   which 8.3 uA leaked through the core's enable header (pfet_01v8, 400 um at 0.15 um). The header is
+   now 600 um at 0.25 um, which leaks under 1 nA there for the same drop.
 
 Benches and measures
 --------------------
