@@ -30,7 +30,7 @@ xmg0p b0p bank0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xmg0n b0n bank0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb0p b0p mid0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrb0n b0n mid0 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrm0t bank0_b mid0 vss sky130_fd_pr__res_high_po w=0.35 l=80    $ off nodes rest at half supply, not at vdd
+xrm0t bank0_b mid0 vss sky130_fd_pr__res_high_po w=0.35 l=130    $ off nodes rest near 0.38 vdd, so the coupled swing stays between the rails
 xrm0b mid0 vss vss sky130_fd_pr__res_high_po w=0.35 l=80
 
 * bank, bit 1
@@ -41,7 +41,7 @@ xmg1p b1p bank1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xmg1n b1n bank1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb1p b1p mid1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrb1n b1n mid1 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrm1t bank1_b mid1 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrm1t bank1_b mid1 vss sky130_fd_pr__res_high_po w=0.35 l=130
 xrm1b mid1 vss vss sky130_fd_pr__res_high_po w=0.35 l=80
 
 * fixed tank capacitance

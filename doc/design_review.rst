@@ -77,7 +77,7 @@ covers it. Where a part is not built yet the row says so and the item stands in 
    * - R11
      - m
      - Off bank switch drains swing around 0 V and forward-bias every cycle.
-     - Off nodes are biased, but at half supply (C3), not at vdd.
+     - Off nodes are biased, but at 0.38 vdd (C3), not at vdd.
      - tuning bench; ``make bankstress``
    * - R12
      - m
@@ -141,8 +141,9 @@ covers it. Where a part is not built yet the row says so and the item stands in 
    * - C3
      - S
      - Off bank nodes pulled to vdd peak near 2.6 V at 1.98 V.
-     - Held and fixed. Off nodes are biased at half of the bank-off drive through res_high_po. At ff,
-       1.98 V, 85 C, band 00, the switch nodes stay between 0.27 and 1.91 V.
+     - Held and fixed. Off nodes are biased at 0.38 of the bank-off drive through res_high_po, below
+       half supply because the coupled swing rides above its bias. At ff, 1.98 V, 85 C, band 00, the
+       switch nodes stay between -0.08 and 1.95 V, with the gates at 0 V.
      - ``make bankstress``
    * - C4
      - S

@@ -25,6 +25,11 @@ No start-up at ss
    accumulation load the tank most there. MN was widened to 28.8 um and MP to 132 um, which raises the
    core to about 3.1 mA at tt. The fixed MIM was trimmed to hold the band plan.
 
+Bank switch nodes above the supply
+   After the core was widened, the off bank nodes biased at half supply swung from 0.13 to 2.13 V at
+   ff, 1.98 V, 85 C, because the larger tank swing rides above its bias. The bias divider was moved to
+   0.38 of the bank-off drive, which keeps the nodes between -0.08 and 1.95 V.
+
 Varactor bias resistors sized at the wrong sheet resistance
    res_high_po was first taken as 2 kohm/sq, but it is about 0.32 kohm/sq (about 1 kohm per um at
    0.35 um width). The varactor gate resistors came out at 9 kohm and loaded the tank. They were
