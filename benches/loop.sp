@@ -59,7 +59,7 @@ xind_hi xp_hi tap_hi xn_hi ind_ct
 
 .control
 set num_threads=1
-save body_loop body_core tap vcore vinj#branch xp_lo xn_lo tap_lo vcore_lo tap_hi vcore_hi
+save body_loop body_core tap vcore vinj#branch xp_lo xn_lo tap_lo vcore_lo tap_hi vcore_hi xloop.tapd
 
 * silent taps
 op
@@ -135,6 +135,7 @@ alter @iinj[acmag] = 0
 ac dec 20 100 1g
 set voltage_run = $curplot
 let tv = -v(body_loop)/v(body_core)
+let lpf = abs(v(xloop.tapd)/v(tap))
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 20 100 1g
@@ -197,6 +198,23 @@ if found[0] & found[1] & sign_loaded > 0 & sign_open > 0
   echo "phase_margin_deg = $&pm_low"
   echo "ugf_khz = $&ugf"
   echo "ugf_loaded_khz = $&ugf_loaded"
+
+  * low-pass pole of the tap divider with atb open, against the crossing
+  let lpf_mag = {$voltage_run}.lpf
+  let k = 1
+  let lpf_pole = 0
+  while k < n
+    if lpf_mag[k] < lpf_mag[0]/sqrt(2)
+      let lpf_pole = f[k]/1e3
+      break
+    end
+    let k = k + 1
+  end
+  if lpf_pole > 0
+    let spacing = lpf_pole/ugf
+    echo "lpf_pole_khz = $&lpf_pole"
+    echo "pole_spacing = $&spacing"
+  end
 end
 .endc
 .end

@@ -154,5 +154,6 @@ covers it. Where a part is not built yet the row says so and the item stands in 
    * - C5
      - S
      - The 2 pF atb load stabilises the loop, and the open bus in use has less margin.
-     - Held. The loop bench runs with atb loaded and open and reports the lower margin.
-     - loop_phase_margin row
+     - Held. The loop bench runs with atb loaded and open and reports the lower margin, and prints the
+       tap low-pass pole over the crossing with atb open (35 at tt).
+     - loop_phase_margin and project row loop_pole_spacing

@@ -55,7 +55,62 @@ The self-test pins (ref_clk, st_lo, st_hi, st_flag) come with the self-test logi
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no layout is drawn yet) and come from one run of `.ci/run`
+on a clean clone, CI_RUN. Rows of the specification marked extracted are judged on the schematic
+until the core is drawn. A dash marks a row that the specification states at the typical corner only.
+The imbalance and body rows take 8 fixed-seed mismatch samples at each corner.
+
+| Figure | Limit | Unit | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|
+| Divide ratio, carrier over div16 | 15.9 to 16.1 | | 16.00 | 16.00 | 16.00 | met |
+| Power, oscillating and dividing | at most 11 | mW | 9.80 | - | - | met |
+| Supply current, en low | at most 10 | uA | 4.4 | 3.7 | 6.6 | met (project row) |
+| Start-up to 400 mVpp, vtune_lo | at most 150 | ns | 1.1 | 4.9 | 0.9 | met |
+| Start-up to 400 mVpp, vtune_hi | at most 150 | ns | 1.1 | 2.2 | 0.9 | met |
+| Band coverage margin, best code | at least 0 | MHz | 61.8 | 77.4 | 42.0 | met |
+| Kvco ratio, vtune 0.4 to 1.4 V | at most 4 | | 1.58 | - | - | met |
+| Frequency drift, -40 to 85 C, vtune 0.9 V | at most 2 | % | 1.05 | - | - | met |
+| Swing imbalance | at most 10 | % | 3.00 to 3.05 | 3.06 to 3.12 | 2.49 to 2.55 | met |
+| Body settled within 5 mV of final, from enable | at most 1000 | ns | 275 | 415 | 164 | met |
+| Loop phase margin, lower of atb open and loaded | at least 60 | deg | 133 | no crossing | no crossing | open |
+| DC loop gain with the oscillating core, atb loaded | (plan: 20) | dB | 2.6 | -20 | -60 | open |
+| Tap low-pass pole over loop crossing, atb open | at least 4 | | POLE_SPACING | no crossing | no crossing | open (project row) |
+| Settled body | 0.12 to 0.30 | V | 0.33 | 0.25 to 0.27 | 0.33 | open (project row) |
+| Body with the loop driven to its limit | at most 0.40 | V | 0.31 | 0.27 | 0.37 | met |
+| Body in test mode | at most 10 | mV | 0.000 | 0.000 | 0.000 | met |
+| div16 edges with a dead core | 0 | | 0 | 0 | 0 | met (project row) |
+| Phase noise at 1 MHz, Leeson estimate from .noise and Q 10 | at most -115 (stretch) | dBc/Hz | -124 | -125 | -124 | met, an estimate |
+| Model against transistors | at most 1 | % | | | | not built |
+| Self-test bench, reset, slack and routing | | | | | | not built |
+
+The carrier is 2473 MHz at tt in band 01 with vtune at 0.9 V, and the core draws about 3.1 mA. The
+correction loop is closed in normal mode and its body moves, but the oscillating core moves its tap by
+only 0.023 to 0.042 V per volt of body (0.06 to 0.08 when silent). The single-stage OTA therefore gives
+a DC loop gain of about 3 dB at tt, and at ss and ff the natural tap offset exceeds the loop's reach,
+so the body rests at 0.05 V and 0.39 V there (loop bench). The tap sweep (doc/tapsweep.rst) shows the
+same from the DC side. These rows stay open in signoff/pending.
+
+### CPU time
+
+Each bench is one single-threaded ngspice run per corner and sample. The times below are the wall
+times of the tt runs during the same CI run, with eight runs in parallel on eight cores, which is close
+to their CPU time.
+
+| Bench | Runs in CI | Time of one tt run (s) |
+|---|---|---|
+| function | 3 | 145 |
+| startup | 3 | 131 |
+| tuning | 3 | 115 |
+| kvco | 1 | 95 |
+| tempco | 1 | 52 |
+| imbalance | 24 (8 samples a corner) | 199 |
+| loop | 3 | 26 |
+| loopdc | 3 | under 1 |
+| noise | 3 | 16 |
+| deadcore | 3 | 27 |
+
+The whole CI run took CI_WALL of wall time and CI_CPU of CPU time on eight cores. The imbalance
+samples are about two thirds of it.
 
 ## Setting up and running
 
