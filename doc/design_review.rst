@@ -19,8 +19,10 @@ covers it. Where a part is not built yet the row says so and the item stands in 
      - S
      - pfet_01v8 drifts two to three times faster with temperature than nfet_01v8_lvt, so an
        unmatched core's tap moves 90 to 330 mV over -40 to 85 C and the loop rails.
-     - tapsweep came first. MP is a pfet_01v8_lvt at L = 0.35 um, which gave the smallest span of the
-       candidates. The drift still exceeds the loop's reach (see C1, C2), which stays open.
+     - tapsweep came first. MP is a pfet_01v8_lvt at L = 0.35 um. In a first DC sweep of single
+       devices it tracked MN over temperature better than L = 0.5 um, while pfet_01v8 and
+       pfet_01v8_hvt carried far too little current at 0.9 V of gate drive. The drift still exceeds
+       the loop's reach (see C1, C2), which stays open.
      - doc/tapsweep.rst (``make tapsweep``); loop and imbalance benches at ss and ff, listed as
        pending until they pass
    * - R2

@@ -56,7 +56,7 @@ The self-test pins (ref_clk, st_lo, st_hi, st_flag) come with the self-test logi
 ## Results
 
 All figures below are from the schematic (no layout is drawn yet) and come from one run of `.ci/run`
-on a clean clone, CI_RUN. Rows of the specification marked extracted are judged on the schematic
+on a clean clone of commit 0687fdb (2026-12-24). Rows of the specification marked extracted are judged on the schematic
 until the core is drawn. A dash marks a row that the specification states at the typical corner only.
 The imbalance and body rows take 8 fixed-seed mismatch samples at each corner.
 
@@ -73,8 +73,8 @@ The imbalance and body rows take 8 fixed-seed mismatch samples at each corner.
 | Swing imbalance | at most 10 | % | 3.00 to 3.05 | 3.06 to 3.12 | 2.49 to 2.55 | met |
 | Body settled within 5 mV of final, from enable | at most 1000 | ns | 275 | 415 | 164 | met |
 | Loop phase margin, lower of atb open and loaded | at least 60 | deg | 133 | no crossing | no crossing | open |
-| DC loop gain with the oscillating core, atb loaded | (plan: 20) | dB | 2.6 | -20 | -60 | open |
-| Tap low-pass pole over loop crossing, atb open | at least 4 | | POLE_SPACING | no crossing | no crossing | open (project row) |
+| DC loop gain with the oscillating core, atb loaded | (plan: 20) | dB | 2.6 | -21 | -60 | open |
+| Tap low-pass pole over loop crossing, atb open | at least 4 | | 35 | no crossing | no crossing | open (project row) |
 | Settled body | 0.12 to 0.30 | V | 0.33 | 0.25 to 0.27 | 0.33 | open (project row) |
 | Body with the loop driven to its limit | at most 0.40 | V | 0.31 | 0.27 | 0.37 | met |
 | Body in test mode | at most 10 | mV | 0.000 | 0.000 | 0.000 | met |
@@ -109,7 +109,7 @@ to their CPU time.
 | noise | 3 | 16 |
 | deadcore | 3 | 27 |
 
-The whole CI run took CI_WALL of wall time and CI_CPU of CPU time on eight cores. The imbalance
+The whole CI run took 18 minutes of wall time and 115 minutes of CPU time on eight cores. The imbalance
 samples are about two thirds of it.
 
 ## Setting up and running
