@@ -136,7 +136,7 @@ covers it. Where a part is not built yet the row says so and the item stands in 
    * - C2
      - S
      - sf and fs move the tap by tens of mV, beyond the loop's reach.
-     - Held and still open. sf and fs were added to tapsweep: the offset spans -86 to +115 mV there,
+     - Held and still open. sf and fs were added to tapsweep: the offset spans -78 to +124 mV there,
        against about ±4 mV of oscillating reach. A second actuator is an architecture change and is not
        made in this phase.
      - doc/tapsweep.rst; pending row for the imbalance crossings at sf and fs
