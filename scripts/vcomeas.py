@@ -238,7 +238,7 @@ def run_folder():
 
 
 def log_figures(path, prefix):
-    """`name = value` lines of the deck's own log whose name starts with prefix."""
+    """`name = value` lines of the deck's own log whose name starts with prefix (a string or a tuple)."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     figures = {}
@@ -254,7 +254,7 @@ def log_figures(path, prefix):
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
             if not math.isfinite(value) or value <= 0:
-                raise MeasureError(f"{path}:{number}: {fields[0]} is not a positive frequency")
+                raise MeasureError(f"{path}:{number}: {fields[0]} is not a positive value")
             figures[fields[0]] = value
     if not figures:
         raise MeasureError(f"{path}: no {prefix} figures")
@@ -344,9 +344,11 @@ def bench_imbalance(folder):
 
 
 def bench_noise(folder):
-    figures = {}
-    for name in ("carrier_hz", "amplitude_diff_v", "noise_current_a"):
-        figures.update(log_figures(os.path.join(folder, "run.log"), name))
+    names = ("carrier_hz", "amplitude_diff_v", "noise_current_a")
+    figures = log_figures(os.path.join(folder, "run.log"), names)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} in the log")
     kelvin = 273.15 + float(os.environ.get("SIGNOFF_TEMP", "27"))
     phase_noise, factor = leeson_dbc(1e6, figures["carrier_hz"], figures["amplitude_diff_v"],
                                      figures["noise_current_a"], TANK_Q, TANK_L, kelvin)

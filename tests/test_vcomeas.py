@@ -301,3 +301,19 @@ def test_leeson_doubled_noise_current_costs_6_db():
 def test_leeson_rejects_negative_input():
     with pytest.raises(MeasureError):
         vcomeas.leeson_dbc(1e6, 2.44e9, -1.0, 2e-11, 10, 4e-9, 300)
+
+
+def test_noise_bench_end_to_end(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("carrier_hz = 2.44e9\namplitude_diff_v = 1.0\nnoise_current_a = 2e-11\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert vcomeas.main(["vcomeas.py", "noise"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected, _ = vcomeas.leeson_dbc(1e6, 2.44e9, 1.0, 2e-11, 10, 4e-9, 300.15)
+    assert float(figures["pn_1mhz_dbc"]) == pytest.approx(expected, abs=1e-3)
+
+
+def test_noise_bench_without_amplitude_fails(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("carrier_hz = 2.44e9\nnoise_current_a = 2e-11\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vcomeas.main(["vcomeas.py", "noise"]) == 1
