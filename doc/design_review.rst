@@ -5,6 +5,8 @@ The plan was reviewed before any circuit existed, once by reviewers who had only
 the plan and the locked limits (R1 to R19), and again by a second reading of the plan (C1 to C5). Each
 row gives the failing case, its severity (S serious, m minor), what was done and the test or run that
 covers it. Where a part is not built yet the row says so and the item stands in signoff/pending.
+Every figure in the table is from the schematic. Loop and sign-off figures come from the CI run of
+commit 0687fdb, and the others from the make target named in the last column.
 
 .. list-table::
    :header-rows: 1
