@@ -2,8 +2,11 @@ CONFIG := signoff/vco.toml
 CORNER ?= tt
 PYTHON ?= python3
 BENCHES := function startup tuning kvco tempco imbalance loop loopdc noise deadcore
+DRAWN := vco_core
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup test signoff tapsweep cv bankstress $(BENCHES)
+.PHONY: all setup test signoff tapsweep cv bankstress layout layout-png $(BENCHES)
 
 all: test function
 
@@ -27,3 +30,17 @@ bankstress:
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+# magic exits 0 after a script error, so the rule checks for the gds itself
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) $< > build/gds/$*.log 2>&1 < /dev/null
+	test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
+
+layout-png: $(DRAWN:%=doc/img/%_layout.png)
+
+doc/img/%_layout.png: build/gds/%.gds layout/snapshot.py
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@

@@ -6,7 +6,6 @@ xcvc vcore vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50    $ 5 pF keeps the core's r
 * cross-coupled pair
 xmp xp xn vcore vcore sky130_fd_pr__pfet_01v8_lvt w=132 l=0.35 nf=33 ad=19.1 as=19.1 pd=138 ps=138    $ lvt at 0.35 um tracks mn over temperature best in tapsweep; width for start-up at ss, cold, vtune 0.2 V
 xmn xn xp vss body sky130_fd_pr__nfet_01v8_lvt w=28.8 l=0.15 nf=8 ad=4.2 as=4.2 pd=33 ps=33    $ centres the oscillating tap on half of vcore with body near 0.2 V
-xdnw body vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=150 perim=50    $ mn's p-well to deep n-well
 xctap tap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * varactors

@@ -115,11 +115,11 @@ def div_ratio(time, carrier, divided, start, stop, threshold):
     return f_carrier / f_divided
 
 
-def startup_time(time, diff, enable, threshold, swing_pp=0.4):
+def startup_time(time, diff, enable, threshold, swing_pp=0.4, edge="rise"):
     """Enable edge to the carrier cycle from which the differential swing stays at swing_pp."""
-    t_enable = crossings(time, enable, threshold)
+    t_enable = crossings(time, enable, threshold, edge)
     if len(t_enable) == 0:
-        raise MeasureError("enable never rises")
+        raise MeasureError(f"enable has no {edge} edge")
     t_enable = t_enable[0]
     mask = time >= t_enable
     t, v = time[mask], diff[mask]
@@ -295,6 +295,12 @@ def bench_startup(folder):
         emit(f"vtune_{end}_ns", startup_time(data["time"], diff, column(data, "en"), vdd / 2) * 1e9)
 
 
+def bench_corestart(folder):
+    data = read_wrdata(os.path.join(folder, "corestart.dat"))
+    diff = column(data, "xp") - column(data, "xn")
+    emit("startup_ns", startup_time(data["time"], diff, column(data, "en_b"), vdd_now() / 2, edge="fall") * 1e9)
+
+
 def bench_tuning(folder):
     figures = log_figures(os.path.join(folder, "run.log"), "f_band")
     bands = {}
@@ -360,6 +366,7 @@ BENCHES = {
     "noise": bench_noise,
     "function": bench_function,
     "startup": bench_startup,
+    "corestart": bench_corestart,
     "tuning": bench_tuning,
     "kvco": bench_kvco,
     "tempco": bench_tempco,

@@ -94,6 +94,37 @@ def test_startup_without_swing_fails():
         vcomeas.startup_time(TIME, 0.1 * carrier(TIME, 2.44e9), enable(TIME, 10e-9), 0.9)
 
 
+def test_startup_from_a_falling_enable():
+    t_enable, tau = 10e-9, 4e-9
+    measured = vcomeas.startup_time(TIME, growing(TIME, t_enable, tau), enable(TIME, t_enable, falling=True), 0.9,
+                                    edge="fall")
+    assert measured == pytest.approx(tau * math.log(0.2 / 0.005), abs=0.5e-9)
+
+
+def test_startup_with_the_wrong_edge_fails():
+    with pytest.raises(MeasureError):
+        vcomeas.startup_time(TIME, growing(TIME, 10e-9, 4e-9), enable(TIME, 10e-9), 0.9, edge="fall")
+
+
+def test_corestart_bench_end_to_end(tmp_path, monkeypatch, capsys):
+    t_enable, tau = 10e-9, 4e-9
+    diff = growing(TIME, t_enable, tau)
+    write_wrdata(tmp_path / "corestart.dat",
+                 {"time": TIME, "v(xp)": 0.9 + diff / 2, "v(xn)": 0.9 - diff / 2,
+                  "v(en_b)": enable(TIME, t_enable, falling=True)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert vcomeas.main(["vcomeas.py", "corestart"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["startup_ns"]) == pytest.approx(tau * math.log(0.2 / 0.005) * 1e9, abs=0.5)
+
+
+def test_corestart_bench_without_enable_fails(tmp_path, monkeypatch):
+    write_wrdata(tmp_path / "corestart.dat", {"time": TIME, "v(xp)": TIME * 0, "v(xn)": TIME * 0})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vcomeas.main(["vcomeas.py", "corestart"]) == 1
+
+
 # imbalance and settling
 
 def test_imbalance_known_answer_both_orders():

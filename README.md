@@ -112,9 +112,49 @@ to their CPU time.
 The whole CI run took 18 minutes of wall time and 115 minutes of CPU time on eight cores. The imbalance
 samples are about two thirds of it.
 
+## Layout
+
+vco_core is drawn by layout/vco_core.tcl, a Magic script that places the kit's own device generators
+and draws every wire by hand. `make layout` writes build/gds/vco_core.gds, and `make layout-png` draws
+doc/img/vco_core_layout.png from it with layout/snapshot.py (drawing layers only).
+
+![vco_core layout](doc/img/vco_core_layout.png)
+
+The tank is mirrored about the vertical axis. The varactor coupling capacitors sit in the top corners
+with the varactors and their gate resistors underneath, and the fixed capacitors and the two bank bits
+follow below. Their top plates join the xp and xn trunks on metal 4, which end at the inductor pins on
+the top edge beside Ctap. The centre column holds, from the top, Ctap, the enable header, MP, MN and
+the two bank switches with their shunts. MP's drain and MN's drain reach their trunks over metal 4
+straps of the same 34 um. MN sits in its own p-well over deep n-well, tapped onto the body pin by its
+guard ring and enclosed by an n-well ring on vdd. The vcore decoupling capacitor, the varactor bias
+divider and the bank bias resistors fill the bottom band. The block is 194 um by 230 um.
+
+Magic extracts no junction between the p-well and the deep n-well, so cells/vco_core.spice no longer
+carries the pw2dn diode that modelled it. At 150 um2 it loaded the body with about 40 fF, against the
+2 pF or more of the loop's body capacitor.
+
+The configuration signoff/vco_core.toml holds the drawn core to its own row, start-up from the enable
+edge with the body held at 0 V, band 11 and vtune at its low end (benches/corestart.sp), simulated on
+the extracted netlist with capacitance only. Its planted fault (tests/faults/mn_pwell_tap_off.patch)
+leaves MN's p-well tap off the body wire and must fail LVS.
+
+| Check | tt | ss | ff |
+|---|---|---|---|
+| DRC, KLayout deck and Magic's full rules | 0 errors | | |
+| LVS | 34 devices and 13 ports match | | |
+| Start-up to 400 mVpp, extracted (at most 150 ns) | 0.35 ns | 1.20 ns | 0.27 ns |
+| Carrier in that bench, extracted (schematic) | 2132 MHz (2237) | 2064 MHz | 2203 MHz |
+
+Start-up is this fast because the header's turn-on kicks the tank with about 0.4 V differential in its
+first half cycle, and the core holds the swing from there. The extracted wiring adds about 300 fF to each of xp
+and xn. Half of it (155 fF) lies between each tank node and its varactor gate node (vgp, vgn), in
+parallel with the coupling capacitor, and each gate node carries another 73 fF to vss, which narrows
+the varactor's share of the tank. At tt this lowers the carrier in band 11 by 4.7%, which the tuning
+plan must absorb once signoff/vco.toml simulates the drawn core.
+
 ## Setting up and running
 
-The project needs ngspice, Python 3 with NumPy and pytest, make, the SKY130 kit under `$PDK_ROOT`, and
+The project needs ngspice, Magic, KLayout, Python 3 with NumPy and pytest, make, the SKY130 kit under `$PDK_ROOT`, and
 `signoff`, the project's sign-off tool. Only a run that `signoff` closes with `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that the items in signoff/pending are still open.
 
@@ -126,7 +166,9 @@ make function
 make test
 ```
 
-`make signoff` runs the whole sign-off, as CI does (`.ci/run`). `make BENCH CORNER=ss` runs one bench
+`make layout` builds the GDS of the drawn blocks, which the sign-off of their own configurations
+reads. `make signoff` runs the sign-off of signoff/vco.toml, and CI (`.ci/run`) runs every
+configuration. `make BENCH CORNER=ss` runs one bench
 at one corner, and `make tapsweep`, `make cv` and `make bankstress` run the sweeps kept outside CI.
 
 ## Layout of the project
@@ -139,4 +181,6 @@ at one corner, and `make tapsweep`, `make cv` and `make bankstress` run the swee
 | scripts/tapsweep.py, varactor_cv.py, plainrun.py | sweeps run in plain ngspice outside sign-off |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design failures, tap sweep and varactor C-V records |
+| layout/ | layout scripts of the drawn blocks and the picture script |
 | tests/ | tests of the measurement module |
+| tests/faults/ | planted faults, applied by sign-off to a copy of the project |
