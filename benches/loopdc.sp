@@ -30,9 +30,9 @@ rlon_lo loop_on 0 1e12
 rlonb_hi vdd loop_on_b 1e12
 rlonb_lo loop_on_b 0 1k
 
-* tap input, from the core or forced well above half of vcore
+* tap input, from the core or forced to the supply
 rlink tap tap_in 1
-vforce force_src 0 1.3
+vforce force_src 0 dc {vdd/2} pwl(0 {vdd/2} 20n {vdd/2} 22n {vdd})
 rforce force_src tap_in 1e12
 
 * core as the body and vcore load
@@ -52,21 +52,20 @@ xdc2c ib_c2c ib_c2c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 
 .control
 set num_threads=1
-save body tap vcore @m.xloop.xmcs.msky130_fd_pr__nfet_01v8[id] @m.xloop.xmt.msky130_fd_pr__pfet_01v8[id]
+save body tap vcore
 
 * rest, loop closed on the core
 op
-let clamp_rest = 100*@m.xloop.xmcs.msky130_fd_pr__nfet_01v8[id]/@m.xloop.xmt.msky130_fd_pr__pfet_01v8[id]
 let body_rest = v(body)
 echo "body_rest_v = $&body_rest"
-echo "clamp_rest_pct = $&clamp_rest"
 
-* tap forced high
+* tap forced to the supply
+* a transient from the released state, because the start-up hold is a latch that a fresh operating point
+* with the tap at the supply would find set
 alter @rlink[resistance] = 1e12
 alter @rforce[resistance] = 1k
-op
-let body_max = v(body)
-echo "body_max_v = $&body_max"
+tran 1n 400n
+meas tran body_max_v avg v(body) from=350n to=400n
 
 * test mode
 alter @rlon_hi[resistance] = 1e12

@@ -29,7 +29,7 @@ xcb body vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32    $ dominant pole, carrier ri
 * from kicking the knee up through the gate capacitance
 xmcf ctop loop_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrc1 ctop cref vss sky130_fd_pr__res_high_po w=0.35 l=400
-xrc2 cref vss vss sky130_fd_pr__res_high_po w=0.35 l=88    $ 0.18 of vdd; the clamp starts about 60 mV below and takes the whole ota tail about 45 mV above
+xrc2 cref vss vss sky130_fd_pr__res_high_po w=0.35 l=84    $ 0.174 of vdd; the clamp starts about 60 mV below and takes the whole ota tail about 45 mV above
 xccr cref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xmct cc ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=22 ps=22
 xmc1 vss body cc cc sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=5.8 pd=44 ps=44

@@ -139,7 +139,7 @@ rect metal4 -34 154.7 0 155.7
 rect metal4 0 156.1 34 157.3
 
 # mn in its own p-well over deep n-well, ringed by n-well on vdd
-device xmn sky130_fd_pr__nfet_01v8_lvt 0 140 {} w 3.6 l 0.15 nf 8 guard 1 viagl 0 viagr 100 viagt 0 viagb 0
+device xmn sky130_fd_pr__nfet_01v8_lvt 0 140 {} w 3.55 l 0.15 nf 8 guard 1 viagl 0 viagr 100 viagt 0 viagb 0
 sd_bar 0 0.15 8 even 138.3 139.3
 sd_bar 0 0.15 8 odd 140.7 141.7
 gate_bar 0 0.15 8 top 141.96 2.215
