@@ -1,36 +1,25 @@
-codrift-vco swing imbalance and loop settling from enable
-.include cells/codrift_vco.spice
-.include cells/ind_ct.spice
+codrift-vco swing imbalance in test mode and corrected, loop settling from enable
+.param en_at=2n
+.include benches/macro.inc
 
-vsup vdd 0 {vdd}
-ven en_src 0 pwl(0 0 2n 0 2.1n {vdd})
-ren en_src en 50
-vtest test_src 0 0
-rtest test_src test 50
-vb1 band1_src 0 0
-rb1 band1_src band1 50
-vb0 band0_src 0 {vdd}
-rb0 band0_src band0 50
 vtune vtune_src 0 0.9
-rtune vtune_src vtune 1k
-
-xdut vdd 0 en test band1 band0 vtune out_p out_n div16 atb1 atb0 codrift_vco
-
-* next stages
-cop out_p 0 50f
-con out_n 0 50f
-cdiv div16 0 50f
-catb0 atb0 0 2p
-ratb0 atb0 0 10meg
-catb1 atb1 0 2p
-ratb1 atb1 0 10meg
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.xp) v(xdut.xn) v(xdut.body) v(en)
+
+* test mode, loop open and body grounded, for the uncorrected imbalance
+let high = @vsup[dc]
+alter vtest dc = $&high
+save v(xdut.xp) v(xdut.xn) v(xdut.tap) v(xdut.vcore)
+tran 5p 150n 0 10p
+wrdata imbalance_test.dat v(xdut.xp) v(xdut.xn) v(xdut.tap) v(xdut.vcore)
+
+* correction active from enable
+alter vtest dc = 0
+save v(xdut.xp) v(xdut.xn) v(xdut.body) v(en) v(xdut.tap) v(xdut.vcore)
 tran 5p 600n 0 10p
-wrdata imbalance.dat v(xdut.xp) v(xdut.xn) v(xdut.body) v(en)
+wrdata imbalance.dat v(xdut.xp) v(xdut.xn) v(xdut.body) v(en) v(xdut.tap) v(xdut.vcore)
 .endc
 .end

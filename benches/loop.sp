@@ -59,7 +59,7 @@ xind_hi xp_hi tap_hi xn_hi ind_ct
 
 .control
 set num_threads=1
-save body_loop body_core tap vcore vinj#branch xp_lo xn_lo tap_lo vcore_lo tap_hi vcore_hi xloop.tapd
+save body_loop body_core tap vcore vinj#branch xp_lo xn_lo tap_lo vcore_lo tap_hi vcore_hi xloop.tapf
 
 * silent taps
 op
@@ -135,7 +135,7 @@ alter @iinj[acmag] = 0
 ac dec 20 100 1g
 set voltage_run = $curplot
 let tv = -v(body_loop)/v(body_core)
-let lpf = abs(v(xloop.tapd)/v(tap))
+let lpf = abs(v(xloop.tapf)/v(tap))
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 20 100 1g

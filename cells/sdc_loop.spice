@@ -29,16 +29,16 @@ xcb body vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32    $ dominant pole, carrier ri
 * from kicking the knee up through the gate capacitance
 xmcf ctop loop_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrc1 ctop cref vss sky130_fd_pr__res_high_po w=0.35 l=400
-xrc2 cref vss vss sky130_fd_pr__res_high_po w=0.35 l=84    $ 0.174 of vdd; the clamp starts about 60 mV below and takes the whole ota tail about 45 mV above
+xrc2 cref vss vss sky130_fd_pr__res_high_po w=0.35 l=70    $ 0.149 of vdd; the clamp takes the whole ota tail about 80 mV above it
 xccr cref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xmct cc ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=22 ps=22
-xmc1 vss body cc cc sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=5.8 pd=44 ps=44
-xmc2 cd cref cc cc sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=5.8 pd=44 ps=44
+xmc1 vss body cc cc sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=11.6 pd=88 ps=88
+xmc2 cd cref cc cc sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=11.6 pd=88 ps=88
 xmdp dzb ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=22 ps=22
 xmdn dzb dzb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcz cd dzb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ a quarter of the clamp tail as dead zone keeps it silent at rest
-xmcd cd cd vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ wide lvt keeps cd low enough for the pair to stay saturated
-xmcs body cd vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.25 nf=20 ad=14.5 as=14.5 pd=110 ps=110    $ twenty times outruns the whole ota tail; short, so cd stays fast and the clamp settles without ringing
+xmcz cd dzb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ half the clamp tail as dead zone: the clamp starts at the knee and leaves the loop gain alone below it
+xmcd cd cd vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ short lvt keeps cd low and its pole fast
+xmcs body cd vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=17.4 pd=132 ps=132    $ forty times, outruns the whole ota tail
 
 * start-up hold
 * the body is held at vss until the mirror carries about a fifth of its current, because until then the pair's

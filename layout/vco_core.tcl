@@ -217,8 +217,8 @@ foreach {bit y nf} {1 124 8 0 111 4} {
 # tank capacitors, mirrored about x = 0
 device xcvp $mim -60 205 sideways w 42 l 42 wmax 60 lmax 60
 device xcvn $mim 60 205 {} w 42 l 42 wmax 60 lmax 60
-device xcfp $mim -52.15 160 sideways w 26.3 l 26.3
-device xcfn $mim 50.6 160 {} w 23.2 l 23.2
+device xcfp $mim -51.15 160 sideways w 24.3 l 24.3
+device xcfn $mim 49.45 160 {} w 20.9 l 20.9
 device xcb1p $mim -44.325 124 sideways w 10.65 l 10.65
 device xcb1n $mim 44.325 124 {} w 10.65 l 10.65
 device xcb0p $mim -42.725 111 sideways w 7.45 l 7.45
@@ -287,8 +287,8 @@ rect metal3 94 2 97 230
 rect metal3 -97 228 97 230
 rect metal3 -1.5 2 1.5 139.3
 stack 0 138.8 2 3
-rect metal3 -97 155 -66 165
-rect metal3 63.1 155 97 165
+rect metal3 -97 155 -62 165
+rect metal3 59.5 155 97 165
 rect psubdiff -20 2.5 20 4.5
 rect psubdiffcont -19.8 2.8 19.8 4.2
 rect viali -19.8 2.8 19.8 4.2

@@ -137,6 +137,11 @@ def startup_time(time, diff, enable, threshold, swing_pp=0.4, edge="rise"):
     return t[turn[first + 1]] - t_enable
 
 
+def peak(time, value, start, stop):
+    mask = window_mask(time, start, stop)
+    return float(np.max(value[mask]))
+
+
 def peak_to_peak(time, value, start, stop):
     mask = window_mask(time, start, stop)
     return float(np.max(value[mask]) - np.min(value[mask]))
@@ -273,26 +278,39 @@ def vdd_now():
 
 def bench_function(folder):
     vdd = vdd_now()
-    for mode, name in (("normal", "div_ratio"), ("test", "div_ratio_test")):
-        data = read_wrdata(os.path.join(folder, f"function_{mode}.dat"))
-        t = data["time"]
-        diff = column(data, "xdut.xp") - column(data, "xdut.xn")
-        stop = t[-1]
-        emit(name, div_ratio(t, diff, column(data, "div16"), stop - 100e-9, stop, vdd / 2))
-        if mode == "normal":
-            current = -column(data, "vsup#branch")
-            mask = window_mask(t, stop - 100e-9, stop)
-            power = vdd * np.trapezoid(current[mask], t[mask]) / (t[mask][-1] - t[mask][0])
-            emit("power_mw", power * 1e3)
-            emit("carrier_mhz", frequency(t, diff, 0.0, stop - 100e-9, stop) / 1e6)
+    data = read_wrdata(os.path.join(folder, "function_normal.dat"))
+    t = data["time"]
+    diff = column(data, "xdut.xp") - column(data, "xdut.xn")
+    stop = t[-1]
+    emit("div_ratio", div_ratio(t, diff, column(data, "div16"), stop - 100e-9, stop, vdd / 2))
+    current = -column(data, "vsup#branch")
+    mask = window_mask(t, stop - 100e-9, stop)
+    power = vdd * np.trapezoid(current[mask], t[mask]) / (t[mask][-1] - t[mask][0])
+    emit("power_mw", power * 1e3)
+    emit("carrier_mhz", frequency(t, diff, 0.0, stop - 100e-9, stop) / 1e6)
+    emit("body_peak_v", peak(t, column(data, "xdut.body"), t[0], stop))
+
+    # test mode, then the loop's start from the test-mode exit
+    data = read_wrdata(os.path.join(folder, "function_test.dat"))
+    t = data["time"]
+    diff = column(data, "xdut.xp") - column(data, "xdut.xn")
+    exits = crossings(t, column(data, "test"), vdd / 2, "fall")
+    if len(exits) != 1:
+        raise MeasureError(f"test mode left {len(exits)} times, expected once")
+    emit("div_ratio_test", div_ratio(t, diff, column(data, "div16"), exits[0] - 100e-9, exits[0], vdd / 2))
+    emit("body_peak_exit_v", peak(t, column(data, "xdut.body"), exits[0], t[-1]))
 
 
 def bench_startup(folder):
     vdd = vdd_now()
+    body_peak = []
     for end in ("low", "high"):
         data = read_wrdata(os.path.join(folder, f"startup_{end}.dat"))
+        t = data["time"]
         diff = column(data, "xdut.xp") - column(data, "xdut.xn")
-        emit(f"vtune_{end}_ns", startup_time(data["time"], diff, column(data, "en"), vdd / 2) * 1e9)
+        emit(f"vtune_{end}_ns", startup_time(t, diff, column(data, "en"), vdd / 2) * 1e9)
+        body_peak.append(peak(t, column(data, "xdut.body"), t[0], t[-1]))
+    emit("body_peak_v", max(body_peak))
 
 
 def bench_corestart(folder):
@@ -333,19 +351,34 @@ def bench_tempco(folder):
     emit("drift_pct", drift_pct(list(figures.values())))
 
 
-def bench_imbalance(folder):
-    vdd = vdd_now()
-    data = read_wrdata(os.path.join(folder, "imbalance.dat"))
+def tank_state(data, window=20e-9):
+    """Swings, imbalance and tap offset from half of vcore (mV) over the last window of a run."""
     t = data["time"]
     stop = t[-1]
     xp, xn = column(data, "xdut.xp"), column(data, "xdut.xn")
-    swing_p = peak_to_peak(t, xp, stop - 20e-9, stop)
-    swing_n = peak_to_peak(t, xn, stop - 20e-9, stop)
+    swing_p = peak_to_peak(t, xp, stop - window, stop)
+    swing_n = peak_to_peak(t, xn, stop - window, stop)
+    offset = column(data, "xdut.tap") - column(data, "xdut.vcore") / 2
+    return swing_p, swing_n, imbalance_pct(swing_p, swing_n), 1e3 * cycle_average(t, offset, xp - xn, stop - window, stop)
+
+
+def bench_imbalance(folder):
+    vdd = vdd_now()
+    _, _, imbalance, offset = tank_state(read_wrdata(os.path.join(folder, "imbalance_test.dat")))
+    emit("imbalance_test_pct", imbalance)
+    emit("tap_offset_test_mv", offset)
+
+    data = read_wrdata(os.path.join(folder, "imbalance.dat"))
+    t = data["time"]
+    stop = t[-1]
+    swing_p, swing_n, imbalance, offset = tank_state(data)
     body = column(data, "xdut.body")
     emit("swing_p_v", swing_p)
     emit("swing_n_v", swing_n)
-    emit("imbalance_pct", imbalance_pct(swing_p, swing_n))
-    emit("body_rest_v", cycle_average(t, body, xp - xn, stop - 20e-9, stop))
+    emit("imbalance_pct", imbalance)
+    emit("tap_offset_mv", offset)
+    emit("body_rest_v", cycle_average(t, body, column(data, "xdut.xp") - column(data, "xdut.xn"), stop - 20e-9, stop))
+    emit("body_peak_v", peak(t, body, t[0], stop))
     emit("settle_ns", settle_time(t, body, column(data, "en"), vdd / 2, 5e-3, 20e-9) * 1e9)
 
 

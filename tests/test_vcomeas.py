@@ -286,10 +286,16 @@ def test_function_bench_end_to_end(tmp_path, monkeypatch, capsys):
     xn = 0.9 - carrier(time, 2.44e9) / 2
     div16 = square(time, 2.44e9 / 16)
     current = np.full_like(time, -5e-3)
+    body = 0.2 * time / time[-1]
     write_wrdata(tmp_path / "function_normal.dat",
-                 {"time": time, "v(xdut.xp)": xp, "v(xdut.xn)": xn, "v(div16)": div16, "vsup#branch": current})
+                 {"time": time, "v(xdut.xp)": xp, "v(xdut.xn)": xn, "v(div16)": div16, "vsup#branch": current,
+                  "v(xdut.body)": body})
+    # test mode left at 150 ns, after which the body reaches 0.3 V
+    test = np.where(time < 150e-9, 1.8, 0.0)
+    body = np.where(time < 150e-9, 0.0, 0.3 * np.sin(np.pi * (time - 150e-9) / 60e-9))
     write_wrdata(tmp_path / "function_test.dat",
-                 {"time": time, "v(xdut.xp)": xp, "v(xdut.xn)": xn, "v(div16)": div16})
+                 {"time": time, "v(xdut.xp)": xp, "v(xdut.xn)": xn, "v(div16)": div16, "v(xdut.body)": body,
+                  "v(test)": test})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert vcomeas.main(["vcomeas.py", "function"]) == 0
@@ -297,6 +303,61 @@ def test_function_bench_end_to_end(tmp_path, monkeypatch, capsys):
     assert float(figures["div_ratio"]) == pytest.approx(16, abs=0.02)
     assert float(figures["div_ratio_test"]) == pytest.approx(16, abs=0.02)
     assert float(figures["power_mw"]) == pytest.approx(9.0, rel=1e-3)
+    assert float(figures["body_peak_v"]) == pytest.approx(0.2, abs=1e-3)
+    assert float(figures["body_peak_exit_v"]) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_function_bench_without_test_exit_fails(tmp_path, monkeypatch):
+    time = np.arange(0, 180e-9, 2e-12)
+    columns = {"time": time, "v(xdut.xp)": 0.9 + carrier(time, 2.44e9) / 2, "v(xdut.xn)": 0.9 - carrier(time, 2.44e9) / 2,
+               "v(div16)": square(time, 2.44e9 / 16), "v(xdut.body)": time * 0}
+    write_wrdata(tmp_path / "function_normal.dat", dict(columns, **{"vsup#branch": time * 0 - 5e-3}))
+    write_wrdata(tmp_path / "function_test.dat", dict(columns, **{"v(test)": time * 0 + 1.8}))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert vcomeas.main(["vcomeas.py", "function"]) == 1
+
+
+def tank_columns(time, swing_p, swing_n, offset):
+    return {"time": time, "v(xdut.xp)": 0.9 + swing_p / 2 * np.sin(2 * np.pi * 2.44e9 * time),
+            "v(xdut.xn)": 0.9 - swing_n / 2 * np.sin(2 * np.pi * 2.44e9 * time),
+            "v(xdut.tap)": 0.885 + offset + 0.01 * np.sin(4 * np.pi * 2.44e9 * time),
+            "v(xdut.vcore)": np.full_like(time, 1.77)}
+
+
+def test_imbalance_bench_end_to_end(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 600e-9, 5e-12)
+    write_wrdata(tmp_path / "imbalance_test.dat", tank_columns(time[time < 150e-9], 1.2, 1.0, 0.006))
+    columns = tank_columns(time, 1.0, 1.2, -0.001)
+    columns["v(en)"] = enable(time, 2e-9)
+    columns["v(xdut.body)"] = 0.2 * (1 - np.exp(-time / 50e-9)) + 0.05 * np.exp(-((time - 100e-9) / 20e-9) ** 2)
+    write_wrdata(tmp_path / "imbalance.dat", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert vcomeas.main(["vcomeas.py", "imbalance"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["imbalance_test_pct"]) == pytest.approx(100 * 0.2 / 1.1, rel=0.01)
+    assert float(figures["imbalance_pct"]) == pytest.approx(100 * 0.2 / 1.1, rel=0.01)
+    assert float(figures["tap_offset_test_mv"]) == pytest.approx(6, abs=0.2)
+    assert float(figures["tap_offset_mv"]) == pytest.approx(-1, abs=0.2)
+    assert float(figures["body_rest_v"]) == pytest.approx(0.2, abs=1e-3)
+    assert float(figures["body_peak_v"]) > 0.2
+
+
+def test_imbalance_bench_without_test_mode_run_fails(tmp_path, monkeypatch):
+    time = np.arange(0, 600e-9, 5e-12)
+    columns = tank_columns(time, 1.0, 1.2, 0.0)
+    columns["v(en)"] = enable(time, 2e-9)
+    columns["v(xdut.body)"] = np.full_like(time, 0.2)
+    write_wrdata(tmp_path / "imbalance.dat", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vcomeas.main(["vcomeas.py", "imbalance"]) == 1
+
+
+def test_peak_known_answer_and_window():
+    value = np.where(TIME < 100e-9, 0.5, 0.2)
+    assert vcomeas.peak(TIME, value, 0, TIME[-1]) == pytest.approx(0.5)
+    assert vcomeas.peak(TIME, value, 120e-9, TIME[-1]) == pytest.approx(0.2)
 
 
 def test_bench_with_missing_output_fails(tmp_path, monkeypatch):
