@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := function startup tuning kvco tempco imbalance loop loopdc noise deadcore
 
-.PHONY: all setup test signoff tapsweep cv bankstress $(BENCHES)
+.PHONY: all setup test signoff tapsweep osctap crossings cv bankstress $(BENCHES)
 
 all: test function
 
@@ -18,6 +18,9 @@ signoff:
 
 tapsweep:
 	$(PYTHON) scripts/tapsweep.py
+
+osctap:
+	$(PYTHON) scripts/osctap.py
 
 cv:
 	$(PYTHON) scripts/varactor_cv.py

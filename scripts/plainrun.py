@@ -1,4 +1,4 @@
-"""Run a bench deck in plain ngspice at one kit process, for the sweeps kept outside sign-off."""
+"""Run a bench deck in plain ngspice at one kit corner, for the sweeps kept outside sign-off."""
 
 import argparse
 import datetime
@@ -6,28 +6,49 @@ import os
 import subprocess
 import sys
 
-LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
 
 
 # the same simulator settings as the sign-off runs; hsa changes how multi-finger devices are read
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
-def run(deck, process, vdd, temp, folder, extra=()):
+def corner_sections(process, res="nom", cap="nom"):
+    """Kit model lines for a transistor corner and a resistor and capacitor corner.
+
+    These are the sections of the kit's .lib entry, with the resistor and capacitor parameters
+    chosen apart from the transistors' in the way sign-off composes its corners.
+    """
+    rescap = f"res_{'typical' if res == 'nom' else res}__cap_{'typical' if cap == 'nom' else cap}"
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice"]
+    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    switches = [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
+                                                              ("process_mc_factor", 1), ("mismatch_factor", 1))]
+    return switches + [f".include {KIT}/{name}" for name in files]
+
+
+def run(deck, process, vdd, temp, folder, extra=(), res="nom", cap="nom", cells=(), name=None):
+    """Run deck in folder and return ngspice's output; cells are included unless the deck includes them."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
-    name = os.path.splitext(os.path.basename(deck))[0]
-    path = os.path.abspath(os.path.join(folder, f"{name}_{process}.sp"))
+    name = name or f"{os.path.splitext(os.path.basename(deck))[0]}_{process}"
+    path = os.path.abspath(os.path.join(folder, f"{name}.sp"))
     root = os.path.abspath(os.getcwd())
     with open(deck) as handle:
         lines = handle.read().splitlines()
     body = []
+    included = set()
     for line in lines[1:]:
         if line.lower().startswith(".include cells/"):
+            included.add(line.split()[1])
             line = f".include {root}/{line.split()[1]}"
         body.append(line)
-    header = [lines[0], f".lib {LIBRARY} {process}", f".param vdd={vdd}", f".temp {temp}", *extra]
+    header = [lines[0], *corner_sections(process, res, cap), ".option seed=1", f".param vdd={vdd}", f".temp {temp}", *extra]
+    header += [f".include {root}/{cell}" for cell in cells if cell not in included]
     with open(path, "w") as handle:
         handle.write("\n".join(header + body) + "\n")
     result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
@@ -55,8 +76,11 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
     parser.add_argument("--process", default="tt")
+    parser.add_argument("--res", default="nom", choices=("nom", "low", "high"))
+    parser.add_argument("--cap", default="nom", choices=("nom", "low", "high"))
     parser.add_argument("--vdd", default="1.8")
     parser.add_argument("--temp", default="27")
     parser.add_argument("--folder", default="build/plain")
     arguments = parser.parse_args()
-    sys.stdout.write(run(arguments.deck, arguments.process, arguments.vdd, arguments.temp, arguments.folder))
+    sys.stdout.write(run(arguments.deck, arguments.process, arguments.vdd, arguments.temp, arguments.folder,
+                         res=arguments.res, cap=arguments.cap))
