@@ -22,6 +22,9 @@ tapsweep:
 osctap:
 	$(PYTHON) scripts/osctap.py
 
+crossings:
+	$(PYTHON) scripts/crossings.py
+
 cv:
 	$(PYTHON) scripts/varactor_cv.py
 

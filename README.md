@@ -127,7 +127,8 @@ make test
 ```
 
 `make signoff` runs the whole sign-off, as CI does (`.ci/run`). `make BENCH CORNER=ss` runs one bench
-at one corner, and `make tapsweep`, `make cv` and `make bankstress` run the sweeps kept outside CI.
+at one corner, and `make tapsweep`, `make osctap`, `make crossings`, `make cv` and `make bankstress` run the
+sweeps kept outside CI.
 
 ## Layout of the project
 
@@ -136,7 +137,7 @@ at one corner, and `make tapsweep`, `make cv` and `make bankstress` run the swee
 | cells/ | one hand-written subcircuit a block, the top level codrift_vco.spice and the lumped inductor ind_ct.spice |
 | benches/ | plain ngspice decks, one a bench |
 | scripts/vcomeas.py | derived figures of the benches (start-up, coverage margin, Kvco ratio, drift, imbalance, settling, Leeson estimate) |
-| scripts/tapsweep.py, varactor_cv.py, plainrun.py | sweeps run in plain ngspice outside sign-off |
+| scripts/tapsweep.py, osctap.py, crossings.py, varactor_cv.py, plainrun.py | sweeps run outside sign-off, in plain ngspice or through `signoff sim` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, tap sweep and varactor C-V records |
+| doc/ | design review, design failures, and the records of the tap sweeps, the crossings and the varactor C-V |
 | tests/ | tests of the measurement module |
