@@ -39,6 +39,10 @@ def sweep(point):
     return rows
 
 
+def lever(rows, tune):
+    return (rows[tune + "4"][0] - rows[tune + "0"][0]) / 1000 / (BODIES["4"] - BODIES["0"])
+
+
 def main():
     points = corners()
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
@@ -75,8 +79,8 @@ def main():
     for point, rows in zip(points, results):
         for tune, label in TUNES.items():
             offsets = [rows[tune + body][0] for body in BODIES]
-            lever = (offsets[2] - offsets[0]) / 1000 / (BODIES["4"] - BODIES["0"])
-            lines += [f"   * - {point[0]}", f"     - {label}"] + [f"     - {offset:.1f}" for offset in offsets] + [f"     - {lever:.3f}"]
+            lines += [f"   * - {point[0]}", f"     - {label}"] + [f"     - {offset:.1f}" for offset in offsets]
+            lines.append(f"     - {lever(rows, tune):.3f}")
 
     lines += ["", "Swings and current", "------------------", "",
               ".. list-table::", "   :header-rows: 1", "",
@@ -89,22 +93,28 @@ def main():
                 lines += [f"   * - {point[0]}", f"     - {label}", f"     - {volts:.1f}", f"     - {swing_p:.3f}",
                           f"     - {swing_n:.3f}", f"     - {current:.2f}", f"     - {carrier:.0f}"]
 
-    summary = ["", "Summary", "-------", "",
-               "At vtune 0.9 V (offsets in mV at body 0 and 0.4 V, lever in V/V, swings of xp and xn in Vpp",
-               "and current in mA at body 0.2 V):", ""]
+    lines += ["", "Summary", "-------", "",
+              "At vtune 0.9 V, with swings and current at body 0.2 V:", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - corner", "     - offset, body 0 V (mV)", "     - offset, body 0.4 V (mV)", "     - lever (V/V)",
+              "     - xp (Vpp)", "     - xn (Vpp)", "     - current (mA)"]
+    summary = []
     for point, rows in zip(points, results):
         low, high = rows["mid0"][0], rows["mid4"][0]
         _, swing_p, swing_n, current, _ = rows["mid2"]
-        summary.append(f"- {point[0]}: {low:+.1f} and {high:+.1f}, lever {(high - low) / 400:.3f}, "
-                       f"swings {swing_p:.2f} and {swing_n:.2f}, {current:.2f} mA.")
+        lines += [f"   * - {point[0]}", f"     - {low:+.1f}", f"     - {high:+.1f}", f"     - {lever(rows, 'mid'):.3f}",
+                  f"     - {swing_p:.2f}", f"     - {swing_n:.2f}", f"     - {current:.2f}"]
+        summary.append(f"{point[0]:8} offset {low:+6.1f} / {high:+6.1f} mV at body 0 / 0.4 V, lever {lever(rows, 'mid'):.3f}, "
+                       f"swings {swing_p:.2f} / {swing_n:.2f} Vpp, {current:.2f} mA")
     offsets = [rows[tune + body][0] for rows in results for tune in TUNES for body in BODIES]
-    levers = [(rows[tune + "4"][0] - rows[tune + "0"][0]) / 400 for rows in results for tune in TUNES]
-    summary += ["", f"Over every corner, vtune and body the offset spans {min(offsets):.1f} to {max(offsets):.1f} mV,",
-                f"and the lever spans {min(levers):.3f} to {max(levers):.3f} V/V."]
-    lines += summary
+    levers = [lever(rows, tune) for rows in results for tune in TUNES]
+    span = [f"Over every corner, vtune and body the offset spans {min(offsets):.1f} to {max(offsets):.1f} mV,",
+            f"and the lever spans {min(levers):.3f} to {max(levers):.3f} V/V."]
+    lines += [""] + span
+    summary += span
     with open("doc/osctap.rst", "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    print("\n".join(summary[1:]))
+    print("\n".join(summary))
 
 
 if __name__ == "__main__":
