@@ -107,7 +107,8 @@ def run_signoff(case, bench, deck, corner, folder):
     if len(runs) != 1:
         return {}, f"signoff sim left {len(runs)} run folders (exit {result.returncode})"
     found = figures(os.path.join(runs[0], "run.log"), os.path.join(runs[0], "post.log"))
-    note = "" if result.returncode == 0 else f"signoff sim exit {result.returncode}"
+    # signoff sim also exits 1 on a missed row, which the record judges itself
+    note = "" if found else f"no figures (signoff sim exit {result.returncode})"
     return found, note
 
 
@@ -134,6 +135,10 @@ def run_plain(case, bench, config, folder):
     return figures(os.path.join(folder, "run.log"), os.path.join(folder, "post.log")), note
 
 
+def typical_only(row):
+    return set(row.get("corners", ["every"])) == {"tt"}
+
+
 def judge(value, low, high):
     if value is None:
         return "fail (no figure)"
@@ -153,12 +158,11 @@ def results(bench, found, rows):
     for row in rows:
         if row["figure"].split(".")[0] != bench or row.get("samples"):
             continue
+        if typical_only(row):
+            continue
         name = row["figure"].split(".")[1]
         value = found.get(name)
-        if "corners" in row and set(row["corners"]) == {"tt"}:
-            status = "not judged (typical corner only)"
-        else:
-            status = judge(value, row.get("min"), row.get("max"))
+        status = judge(value, row.get("min"), row.get("max"))
         lines.append((name, value, row.get("unit", ""), limit_text(row.get("min"), row.get("max")), row["name"], status))
     for name in SHOWN[bench]:
         check = WORKING.get(f"{bench}.{name}")
@@ -250,11 +254,15 @@ def main():
     lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - block", "     - bench", "     - rows held"]
     for block, bench in BENCHES:
         held = ", ".join(row["name"] for row in rows if row["figure"].split(".")[0] == bench and not row.get("samples")
-                         and set(row.get("corners", ["all"])) != {"tt"})
+                         and not typical_only(row))
         lines += [f"   * - {block}", f"     - {bench}", f"     - {held or 'none'}"]
 
+    typical = sorted({row["name"] for row in rows if typical_only(row)})
     lines += ["", "Results", "-------", "",
-              "Status is judged against the row's limit. Figures with no limit are printed to explain the others.", ""]
+              "Status is judged against the row's limit. Figures with no limit are printed to explain the others.",
+              f"Rows stated at the typical corner only ({', '.join(typical)}) are not judged here.",
+              "The loop bench prints no phase margin or pole spacing where the loop gain has no unity-gain",
+              "crossing, and dc_gain_db then gives the DC loop gain with the oscillating core.", ""]
     failures = []
     for case in CASES:
         lines += [case[0][0].upper() + case[0][1:], "~" * len(case[0]), ""]
@@ -269,7 +277,8 @@ def main():
                 lines += [f"   * - {bench}", f"     - {name}", f"     - {shown}", f"     - {unit}", f"     - {limit}",
                           f"     - {row}", f"     - {status}"]
                 if status.startswith("fail"):
-                    failures.append(f"{case[0]}, {bench}: {name} {shown} {unit} against {limit} ({row})".replace("  ", " "))
+                    reading = "not printed" if value is None else f"{shown} {unit}".strip()
+                    failures.append(f"{case[0]}, {bench}: {name} {reading}, limit {limit} {unit} ({row})".replace(" ,", ",").replace("  ", " "))
             if note:
                 failures.append(f"{case[0]}, {bench}: {note}")
         lines.append("")
