@@ -257,7 +257,7 @@ def main():
                          and not typical_only(row))
         lines += [f"   * - {block}", f"     - {bench}", f"     - {held or 'none'}"]
 
-    typical = sorted({row["name"] for row in rows if typical_only(row)})
+    typical = sorted({row["name"] for row in rows if typical_only(row) and row["figure"].split(".")[0] in chosen})
     lines += ["", "Results", "-------", "",
               "Status is judged against the row's limit. Figures with no limit are printed to explain the others.",
               f"Rows stated at the typical corner only ({', '.join(typical)}) are not judged here.",
