@@ -81,6 +81,15 @@ def figures(*paths):
     return found
 
 
+def first_error(path):
+    if os.path.isfile(path):
+        with open(path) as handle:
+            for line in handle:
+                if line.startswith("Error"):
+                    return f"ngspice error ({line.strip()}), so the run is void"
+    return ""
+
+
 def signoff_corner(corners, process, res, cap):
     for corner in corners:
         if (corner["process"], corner.get("res", "nom"), corner.get("cap", "nom")) == (process, res, cap):
@@ -108,7 +117,7 @@ def run_signoff(case, bench, deck, corner, folder):
         return {}, f"signoff sim left {len(runs)} run folders (exit {result.returncode})"
     found = figures(os.path.join(runs[0], "run.log"), os.path.join(runs[0], "post.log"))
     # signoff sim also exits 1 on a missed row, which the record judges itself
-    note = "" if found else f"no figures (signoff sim exit {result.returncode})"
+    note = first_error(os.path.join(runs[0], "run.log")) or ("" if found else f"no figures (signoff sim exit {result.returncode})")
     return found, note
 
 
@@ -121,7 +130,7 @@ def run_plain(case, bench, config, folder):
     try:
         plainrun.run(settings["deck"], process, vdd, temp, folder, params, res, cap, cells, name="run")
     except RuntimeError as error:
-        return figures(os.path.join(folder, "run.log")), str(error)
+        return figures(os.path.join(folder, "run.log")), first_error(os.path.join(folder, "run.log")) or str(error)
     note = ""
     if "post" in settings:
         environment = dict(os.environ, SIGNOFF_DIR=os.path.abspath(folder), SIGNOFF_CORNER=name.replace(" ", "_"),
@@ -153,7 +162,7 @@ def limit_text(low, high):
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
-def results(bench, found, rows):
+def results(bench, found, rows, void):
     lines = []
     for row in rows:
         if row["figure"].split(".")[0] != bench or row.get("samples"):
@@ -162,7 +171,7 @@ def results(bench, found, rows):
             continue
         name = row["figure"].split(".")[1]
         value = found.get(name)
-        status = judge(value, row.get("min"), row.get("max"))
+        status = "fail (void run)" if void else judge(value, row.get("min"), row.get("max"))
         lines.append((name, value, row.get("unit", ""), limit_text(row.get("min"), row.get("max")), row["name"], status))
     for name in SHOWN[bench]:
         check = WORKING.get(f"{bench}.{name}")
@@ -272,7 +281,7 @@ def main():
             if (case[0], bench) not in outcomes:
                 continue
             how, (found, note) = outcomes[case[0], bench]
-            for name, value, unit, limit, row, status in results(bench, found, rows):
+            for name, value, unit, limit, row, status in results(bench, found, rows, bool(note)):
                 shown = "none" if value is None else f"{value:.4g}"
                 lines += [f"   * - {bench}", f"     - {name}", f"     - {shown}", f"     - {unit}", f"     - {limit}",
                           f"     - {row}", f"     - {status}"]
