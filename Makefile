@@ -6,7 +6,7 @@ DRAWN := vco_core
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup test signoff tapsweep cv bankstress layout layout-png $(BENCHES)
+.PHONY: all setup test signoff tapsweep osctap crossings cv bankstress layout layout-png $(BENCHES)
 
 all: test function
 
@@ -21,6 +21,12 @@ signoff:
 
 tapsweep:
 	$(PYTHON) scripts/tapsweep.py
+
+osctap:
+	$(PYTHON) scripts/osctap.py
+
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 cv:
 	$(PYTHON) scripts/varactor_cv.py

@@ -169,7 +169,8 @@ make test
 `make layout` builds the GDS of the drawn blocks, which the sign-off of their own configurations
 reads. `make signoff` runs the sign-off of signoff/vco.toml, and CI (`.ci/run`) runs every
 configuration. `make BENCH CORNER=ss` runs one bench
-at one corner, and `make tapsweep`, `make cv` and `make bankstress` run the sweeps kept outside CI.
+at one corner, and `make tapsweep`, `make osctap`, `make crossings`, `make cv` and `make bankstress` run the
+sweeps kept outside CI.
 
 ## Layout of the project
 
@@ -178,9 +179,9 @@ at one corner, and `make tapsweep`, `make cv` and `make bankstress` run the swee
 | cells/ | one hand-written subcircuit a block, the top level codrift_vco.spice and the lumped inductor ind_ct.spice |
 | benches/ | plain ngspice decks, one a bench |
 | scripts/vcomeas.py | derived figures of the benches (start-up, coverage margin, Kvco ratio, drift, imbalance, settling, Leeson estimate) |
-| scripts/tapsweep.py, varactor_cv.py, plainrun.py | sweeps run in plain ngspice outside sign-off |
+| scripts/tapsweep.py, osctap.py, crossings.py, varactor_cv.py, plainrun.py | sweeps run outside sign-off, in plain ngspice or through `signoff sim` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, tap sweep and varactor C-V records |
+| doc/ | design review, design failures, and the records of the tap sweeps, the crossings and the varactor C-V |
 | layout/ | layout scripts of the drawn blocks and the picture script |
 | tests/ | tests of the measurement module |
 | tests/faults/ | planted faults, applied by sign-off to a copy of the project |
