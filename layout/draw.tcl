@@ -1,0 +1,95 @@
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via stack between two metal levels, li = 0 to m5 = 5
+proc stack {x y from to {size 0.4}} {
+    set cuts {viali via1 via2 via3 via4}
+    set pads {0.23 0.32 0.5 0.5 1.6}
+    for {set level $from} {$level < $to} {incr level} {
+        set pad [expr {max($size, [lindex $pads $level])}]
+        square [lindex $cuts $level] $x $y $pad
+    }
+}
+
+proc label_port {name layer x1 y1 x2 y2} {
+    global port_index
+    rect $layer $x1 $y1 $x2 $y2
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    label $name c $layer
+    port make [incr port_index]
+}
+set port_index 0
+
+# kit device centred on x y, flipped by sideways or upsidedown
+proc device {name type x y flips args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$type $name {*}$args
+    select cell $name
+    foreach flip $flips {$flip}
+    set abut [instance list abutment $name]
+    set box [box values]
+    set dx [expr {$x - ([lindex $abut 0] + [lindex $abut 2]) / 2.0}]
+    set dy [expr {$y - ([lindex $abut 1] + [lindex $abut 3]) / 2.0}]
+    move to [expr {[lindex $box 0] + $dx}] [expr {[lindex $box 1] + $dy}]
+    select clear
+}
+
+# finger geometry of the kit's mos generator
+proc pitch {l nf} {
+    if {$nf == 1 && $l < 0.25} {return 0.44}
+    return [dict get {0.15 0.48 0.25 0.54 0.35 0.64 0.5 0.79 1 1.29 2 2.29 4 4.29} $l]
+}
+proc strip {x l nf k} {
+    return [expr {$x + ($k - $nf / 2.0) * [pitch $l $nf]}]
+}
+proc gate_x {x l nf g} {
+    return [expr {$x + ($g + 0.5 - $nf / 2.0) * [pitch $l $nf]}]
+}
+
+# m2 bar over the source and drain strips
+proc sd_bar {x l nf parity y1 y2 {left 0} {right 0}} {
+    set first [strip $x $l $nf 0]
+    set last [strip $x $l $nf $nf]
+    rect metal2 [expr {$first - 0.16 - $left}] $y1 [expr {$last + 0.16 + $right}] $y2
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$parity eq "all" || ($parity eq "even") == ($k % 2 == 0)} {
+            set sx [strip $x $l $nf $k]
+            rect via1 [expr {$sx - 0.13}] $y1 [expr {$sx + 0.13}] $y2
+        }
+    }
+}
+
+# m1 and m2 bar over one row of gate pads, from y0 at the pad edge next to the channel
+proc gate_bar {x l nf side y0 {left 0} {right 0}} {
+    set half [dict get {0.15 0.145 0.25 0.145 0.35 0.155 0.5 0.23 1 0.48 2 0.98 4 1.98} $l]
+    set interleaved [expr {$l < 0.3 && $nf > 1}]
+    set xs {}
+    for {set g 0} {$g < $nf} {incr g} {
+        if {!$interleaved || ($side eq "top") == ($g % 2 == 1)} {lappend xs [gate_x $x $l $nf $g]}
+    }
+    set x1 [expr {[lindex $xs 0] - $half}]
+    set x2 [expr {[lindex $xs end] + $half}]
+    if {$side eq "top"} {
+        set y1 $y0; set y2 [expr {$y0 + 0.33}]
+    } else {
+        set y1 [expr {$y0 - 0.33}]; set y2 $y0
+    }
+    rect metal1 $x1 $y1 $x2 $y2
+    rect metal2 [expr {$x1 - $left}] $y1 [expr {$x2 + $right}] $y2
+    foreach gx $xs {
+        rect via1 [expr {$gx - 0.13}] $y1 [expr {$gx + 0.13}] $y2
+    }
+}
+
+proc ring_x {x l nf side} {
+    set offset [expr {[pitch $l $nf] * $nf / 2.0 + 0.57}]
+    if {$nf == 1 && $l < 0.25} {set offset 0.79}
+    return [expr {$side eq "left" ? $x - $offset : $x + $offset}]
+}
