@@ -2,7 +2,7 @@ CONFIG := signoff/vco.toml
 CORNER ?= tt
 PYTHON ?= python3
 BENCHES := function startup tuning kvco tempco imbalance loop loopdc noise deadcore
-DRAWN := vco_core
+DRAWN := vco_core sdc_loop
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -29,7 +29,8 @@ set port_index 0
 
 # kit device centred on x y, flipped by sideways or upsidedown
 proc device {name type x y flips args} {
-    box values 0 0 0 0
+    # generated far off, because a moved copy of the same cell can sit exactly on the origin
+    box values 0 -5000 0 -5000
     magic::gencell sky130::$type $name {*}$args
     select cell $name
     foreach flip $flips {$flip}
