@@ -1,4 +1,6 @@
 correction loop clamp and test mode
+.include cells/vco_core.spice
+.include cells/vco_bias.spice
 .include cells/ind_ct.spice
 
 * supply and controls
