@@ -50,8 +50,8 @@ proc to_spine {net y} {
     dict lappend spine_y $net $y
 }
 
-proc ring_half {l nf pfet w} {
-    return [list [expr {[pitch $l $nf] * $nf / 2.0 + 0.57}] [expr {$w / 2.0 + ($pfet ? 0.83 : 0.785)}]]
+proc ring_half {l nf} {
+    return [expr {[pitch $l $nf] * $nf / 2.0 + 0.57}]
 }
 
 # one transistor, wired down or up to its channel
@@ -63,18 +63,17 @@ proc fet {name type x y w l nf d g s body channel dir} {
     set gap [expr {$pfet ? 0.205 : 0.16}]
     set side [expr {$dir eq "up" ? "top" : "bottom"}]
     set pad [expr {$y + $sign * ($w / 2.0 + $gap)}]
-    set half [lindex [ring_half $l $nf $pfet $w] 0]
+    set half [ring_half $l $nf]
     set left [expr {$x - $half}]
     set right [expr {$x + $half}]
 
-    # gate
-    set interleaved [expr {$l < 0.3 && $nf > 1}]
-    if {$interleaved} {
-        set other [expr {$dir eq "up" ? "bottom" : "top"}]
-        set far_pad [expr {$y - $sign * ($w / 2.0 + $gap)}]
+    # gate, with a bar on the far pads too, because a lone pad is under the metal1 minimum area
+    set other [expr {$dir eq "up" ? "bottom" : "top"}]
+    set far_pad [expr {$y - $sign * ($w / 2.0 + $gap)}]
+    gate_bar $x $l $nf $side $pad
+    gate_bar $x $l $nf $other $far_pad
+    if {$l < 0.3 && $nf > 1} {
         set jump [expr {$right + 1.0}]
-        gate_bar $x $l $nf $side $pad
-        gate_bar $x $l $nf $other $far_pad
         set near_mid [expr {$pad + $sign * 0.165}]
         set far_mid [expr {$far_pad - $sign * 0.165}]
         set first [gate_x $x $l $nf 0]
@@ -84,11 +83,6 @@ proc fet {name type x y w l nf d g s body channel dir} {
         stack $jump $near_mid 2 3
         stack $jump $far_mid 2 3
         rect metal3 [expr {$jump - 0.25}] $near_mid [expr {$jump + 0.25}] $far_mid
-    } else {
-        # the far pads get their own bar too, since a lone pad is under the metal1 minimum area
-        set other [expr {$dir eq "up" ? "bottom" : "top"}]
-        gate_bar $x $l $nf $side $pad
-        gate_bar $x $l $nf $other [expr {$y - $sign * ($w / 2.0 + $gap)}]
     }
     drop $x [expr {$pad + $sign * 0.165}] $channel $g
 
@@ -276,7 +270,7 @@ set p_devices {
 set halves {}
 foreach device $p_devices {
     lassign $device name type w l nf
-    lappend halves [lindex [ring_half $l $nf 1 $w] 0]
+    lappend halves [ring_half $l $nf]
 }
 set clamp_half [expr {(18 * [pitch 1 2] + 4 * 1.14) / 2.0}]
 lappend halves $clamp_half
@@ -328,7 +322,7 @@ set n_devices {
 set halves {}
 foreach device $n_devices {
     lassign $device name type w l nf
-    lappend halves [lindex [ring_half $l $nf 0 $w] 0]
+    lappend halves [ring_half $l $nf]
 }
 set xs [row -40 3.0 $halves]
 foreach device $n_devices x $xs {
