@@ -46,6 +46,14 @@ build/gds/%.gds: layout/%.tcl
 	$(MAGIC) $< > build/gds/$*.log 2>&1 < /dev/null
 	test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
 
+# the whole-macro benches simulate the extraction with its parallel fingers merged, because magic writes
+# every finger as a device and the drawn blocks would otherwise run several times slower
+extract: $(DRAWN:%=build/extracted/%.merged.spice)
+
+build/extracted/%.merged.spice: build/gds/%.gds scripts/mergefingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/mergefingers.py build/extracted/$*.spice $@
+
 layout-png: $(DRAWN:%=doc/img/%_layout.png)
 
 doc/img/%_layout.png: build/gds/%.gds layout/snapshot.py

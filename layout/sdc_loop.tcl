@@ -272,7 +272,7 @@ foreach device $p_devices {
     lassign $device name type w l nf
     lappend halves [ring_half $l $nf]
 }
-set clamp_half [expr {(18 * [pitch 1 2] + 4 * 1.14) / 2.0}]
+set clamp_half [expr {(34 * [pitch 1 2] + 4 * 1.14) / 2.0}]
 lappend halves $clamp_half
 set xs [row -58.5 2.5 $halves]
 foreach device $p_devices x [lrange $xs 0 end-1] {
@@ -282,7 +282,7 @@ foreach device $p_devices x [lrange $xs 0 end-1] {
 
 # clamp pair side by side, in its own well on cc
 set clamp_left [expr {[lindex $xs end] - $clamp_half}]
-set placed [array_row pfet_01v8_lvt $clamp_left $y_prow 5 1 {{"" 1} {xmc1 8} {xmc2 8} {"" 1}}]
+set placed [array_row pfet_01v8_lvt $clamp_left $y_prow 5 1 {{"" 1} {xmc1 16} {xmc2 16} {"" 1}}]
 set far1 [expr {$y_prow - 2.2}]
 set far2 [expr {$y_prow - 1.4}]
 set near1 [expr {$y_prow + 0.6}]
@@ -306,9 +306,9 @@ drop [expr {[lindex $placed 1 2] - 2.0}] [expr {($far1 + $far2) / 2.0}] pmos cc
 
 # nmos row: clamp mirror and dead zone, hold, test switch, test bus
 set n_devices {
-    {xmcs nfet_01v8_lvt 5 0.25 20 body cd vss vss}
-    {xmcd nfet_01v8_lvt 5 0.25 1 cd cd vss vss}
-    {xmcz nfet_01v8 1 1 1 cd dzb vss vss}
+    {xmcs nfet_01v8_lvt 5 0.15 24 body cd vss vss}
+    {xmcd nfet_01v8_lvt 3 0.15 1 cd cd vss vss}
+    {xmcz nfet_01v8 2 1 1 cd dzb vss vss}
     {xmdn nfet_01v8 4 1 1 dzb dzb vss vss}
     {xmhs nfet_01v8_lvt 4 4 4 hold dm vss vss}
     {xmhk nfet_01v8 1 1 1 hold released hk vss}
@@ -399,9 +399,9 @@ rect metal4 [dict get $spine_x body] 15.5 [expr {$x_mim - 10}] 16.5
 stack [dict get $spine_x body] 16 3 4
 dict lappend spine_y body 16
 
-# segment lengths give the drawn 400 and 84 um once magic has counted the bends
+# segment lengths give the drawn 400 and 70 um once magic has counted the bends
 set rc1_l 25.13
-set rc2_l 21.94
+set rc2_l 18.44
 device xrc1 sky130_fd_pr__res_high_po_0p35 130 50 {} l $rc1_l nx 16 snake 1 guard 0
 device xrc2 sky130_fd_pr__res_high_po_0p35 142 50 {} l $rc2_l nx 4 snake 1 guard 0
 set rc1_y [expr {50 - $rc1_l / 2.0 + 1.08}]
