@@ -1,30 +1,12 @@
 correction loop gain and phase margin at the oscillating rest
 .include cells/ind_ct.spice
 
-* supply and controls
-vsup vdd 0 {vdd}
-ven en_src 0 {vdd}
-ren en_src en 1k
-venb en_b_src 0 0
-renb en_b_src en_b 1k
+* supply, controls and loads
+.include benches/loop_fixture.inc
 vlon loop_on_src 0 {vdd}
 rlon loop_on_src loop_on 1k
 vlonb loop_on_b_src 0 0
 rlonb loop_on_b_src loop_on_b 1k
-vatb atb_on_src 0 {vdd}
-ratb atb_on_src atb_on 1k
-vatbb atb_on_b_src 0 0
-ratbb atb_on_b_src atb_on_b 1k
-vb0 bank0_src 0 {vdd}
-rb0 bank0_src bank0 1k
-vb1 bank1_src 0 0
-rb1 bank1_src bank1 1k
-vb0b bank0_b_src 0 0
-rb0b bank0_b_src bank0_b 1k
-vb1b bank1_b_src 0 {vdd}
-rb1b bank1_b_src bank1_b 1k
-vtune vtune_src 0 0.9
-rtune vtune_src vtune 1k
 
 * closed loop, broken at the body for middlebrook injection
 vcen core_en_b_src 0 0
@@ -33,18 +15,8 @@ xcore vdd 0 core_en_b vtune bank0 bank1 bank0_b bank1_b xp xn tap vcore body_cor
 xind xp tap xn ind_ct
 vshift tap_loop tap dc 0
 xloop vdd 0 vcore tap_loop body_loop loop_on loop_on_b atb_on atb_on_b ib_loop atb0 atb1 sdc_loop
-xbias vdd 0 en en_b ib_loop ib_buf ib_div ib_c2c vco_bias
 vinj body_core body_loop dc 0 ac 1
 iinj 0 body_core dc 0 ac 0
-
-* atb and bias loads
-ca0 atb0 0 2p
-ra0 atb0 0 10meg
-ca1 atb1 0 2p
-ra1 atb1 0 10meg
-xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xddiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc2c ib_c2c ib_c2c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * open-loop cores at two bodies
 * both start from the same enable edge, so the slow drift of the varactor bias cancels in the difference

@@ -185,6 +185,30 @@ def settle_time(time, value, enable, threshold, band, final_window, ripple_windo
     return time[last + 1] - t_enable
 
 
+def ring_ratio(time, value, start, final_window, ripple_window=2e-9, floor=5e-3):
+    """First overshoot of value above its final mean after start, and the second over the first.
+
+    A step into a well-damped loop overshoots once at most, so the ratio is near zero; a ringing
+    loop gives a second peak of a sizeable fraction of the first. The carrier ripple is averaged
+    out first, and an overshoot under floor counts as none.
+    """
+    value = running_mean(time, value, ripple_window)
+    final = np.mean(value[window_mask(time, time[-1] - final_window, time[-1])])
+    mask = time >= start
+    t, v = time[mask], value[mask] - final
+    if len(v) < 3:
+        raise MeasureError("no samples after the step")
+    first = int(np.argmax(v))
+    overshoot = float(v[first])
+    if overshoot <= floor:
+        return max(overshoot, 0.0), 0.0, final
+    below = np.nonzero(v[first:] < 0)[0]
+    if len(below) == 0:
+        return overshoot, 0.0, final
+    rest = v[first + below[0]:]
+    return overshoot, max(float(np.max(rest)), 0.0) / overshoot, final
+
+
 def coverage_margin(bands, low=2400e6, high=2483.5e6):
     """Margin of each band's range beyond low and high; the best band's margin."""
     if not bands:
@@ -382,6 +406,18 @@ def bench_imbalance(folder):
     emit("settle_ns", settle_time(t, body, column(data, "en"), vdd / 2, 5e-3, 20e-9) * 1e9)
 
 
+def bench_clampstep(folder):
+    data = read_wrdata(os.path.join(folder, "clampstep.dat"))
+    t = data["time"]
+    steps = crossings(t, column(data, "tap_in") - column(data, "tap"), 0.05)
+    if len(steps) != 1:
+        raise MeasureError(f"{len(steps)} tap steps, expected one")
+    overshoot, ratio, final = ring_ratio(t, column(data, "body"), steps[0], 50e-9)
+    emit("body_final_v", final)
+    emit("overshoot_mv", overshoot * 1e3)
+    emit("ring_ratio", ratio)
+
+
 def bench_noise(folder):
     names = ("carrier_hz", "amplitude_diff_v", "noise_current_a")
     figures = log_figures(os.path.join(folder, "run.log"), names)
@@ -404,6 +440,7 @@ BENCHES = {
     "kvco": bench_kvco,
     "tempco": bench_tempco,
     "imbalance": bench_imbalance,
+    "clampstep": bench_clampstep,
 }
 
 

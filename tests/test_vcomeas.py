@@ -409,3 +409,48 @@ def test_noise_bench_without_amplitude_fails(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("carrier_hz = 2.44e9\nnoise_current_a = 2e-11\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert vcomeas.main(["vcomeas.py", "noise"]) == 1
+
+
+# clamp step
+
+def damped_step(time, start, zeta, omega=2 * np.pi * 25e6, final=0.33, rest=0.2):
+    tau = np.clip(time - start, 0, None)
+    wd = omega * math.sqrt(1 - zeta ** 2)
+    response = 1 - np.exp(-zeta * omega * tau) * (np.cos(wd * tau) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * tau))
+    return rest + (final - rest) * response
+
+
+def test_ring_ratio_of_a_second_order_step():
+    time = np.arange(0, 500e-9, 0.1e-9)
+    for zeta in (0.2, 0.5):
+        overshoot, ratio, final = vcomeas.ring_ratio(time, damped_step(time, 150e-9, zeta), 150e-9, 50e-9)
+        decay = math.exp(-zeta * math.pi / math.sqrt(1 - zeta ** 2))
+        assert overshoot == pytest.approx(0.13 * decay, rel=0.02)
+        assert ratio == pytest.approx(decay ** 2, rel=0.05)
+        assert final == pytest.approx(0.33, abs=1e-4)
+
+
+def test_ring_ratio_without_overshoot_is_zero():
+    time = np.arange(0, 500e-9, 0.1e-9)
+    body = 0.2 + 0.13 * (1 - np.exp(-np.clip(time - 150e-9, 0, None) / 20e-9))
+    assert vcomeas.ring_ratio(time, body, 150e-9, 50e-9)[1] == 0.0
+
+
+def test_clampstep_bench_end_to_end(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 450e-9, 0.1e-9)
+    tap = np.full_like(time, 0.885)
+    write_wrdata(tmp_path / "clampstep.dat", {"time": time, "v(body)": damped_step(time, 151e-9, 0.5),
+                                              "v(tap_in)": tap + np.where(time > 151e-9, 0.1, 0.0), "v(tap)": tap})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vcomeas.main(["vcomeas.py", "clampstep"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["body_final_v"]) == pytest.approx(0.33, abs=1e-3)
+    assert float(figures["ring_ratio"]) == pytest.approx(math.exp(-2 * 0.5 * math.pi / math.sqrt(0.75)), rel=0.05)
+
+
+def test_clampstep_bench_without_step_fails(tmp_path, monkeypatch):
+    time = np.arange(0, 450e-9, 0.1e-9)
+    write_wrdata(tmp_path / "clampstep.dat", {"time": time, "v(body)": time * 0 + 0.2, "v(tap_in)": time * 0 + 0.9,
+                                              "v(tap)": time * 0 + 0.9})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vcomeas.main(["vcomeas.py", "clampstep"]) == 1
