@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, once by reviewers who had only the specification,
-the plan and the locked limits (R1 to R19), and again by a second reading of the plan (C1 to C5). Each
+the plan and the locked limits (R1 to R19), again by a second reading of the plan (C1 to C5), and a third time after the first schematic (R20 to R26). Each
 row gives the failing case, its severity (S serious, m minor), what was done and the test or run that
 covers it. Where a part is not built yet the row says so and the item stands in signoff/pending.
 Every figure in the table is from the schematic. Loop and sign-off figures come from the CI run of
@@ -86,13 +86,14 @@ commit 0687fdb, and the others from the make target named in the last column.
    * - R12
      - m
      - A filter resistor on one side only makes the divider ratios unequal and rails the loop.
-     - Both strings use the same unit resistor, and each string's Thevenin resistance forms the
-       low-pass with a MIM. The tap string divides by 2 and the vcore string by 4.
+     - Both inputs see 25 kohm of the same unit resistor with the same MIM. The tap is taken
+       undivided through two pairs of units in parallel and the vcore string divides by 2.
      - loop bench body_rest_v
    * - R13
      - m
      - 3 mV of OTA and divider offset is comparable to the loop's reach.
-     - Large pair and mirror, wide resistors. The reach is now known to be smaller still (C1).
+     - Common-centroid pair and mirror, wide interleaved resistors. The reach is now known to be
+       smaller still (C1), and the undivided tap halves the offset's share at the tap.
      - swing_imbalance and body_window rows with 8 mismatch samples
    * - R14
      - m
@@ -161,3 +162,57 @@ commit 0687fdb, and the others from the make target named in the last column.
      - Held. The loop bench runs with atb loaded and open and reports the lower margin, and prints the
        tap low-pass pole over the crossing with atb open (35 at tt).
      - loop_phase_margin and project row loop_pole_spacing
+   * - R20
+     - S
+     - The oscillating tap drifts by about 33 mV between ss and ff at a fixed body, and 0.4 V of body
+       moves it by only 10 to 16 mV, so no centring serves all three corners.
+     - Held. The loop is centred on tt (MN at 28.4 um, OTA balanced with the body near 0.2 V) and
+       loop_phase_margin stays open at ss and ff with three recorded attempts (doc/attempts). The lever
+       is -0.025 to -0.044 V/V at vtune 0.9 V over the sign-off corners.
+     - ``make osctap`` (doc/osctap.rst); loop bench at every corner; ``make loopband``
+   * - R21
+     - S
+     - A forward-biased PMOS n-well on a second OTA helps only at ss.
+     - Dropped in the plan, not built.
+     - none
+   * - R22
+     - S
+     - Replica-biased gates spread the tap by 46 mV over the kit-resistor reference.
+     - Dropped in the plan, not built.
+     - none
+   * - R23
+     - S
+     - The DC-coupled core's peak device voltages at ff, 1.98 V, 85 C come close to the 1.8 V
+       devices' limit.
+     - Recorded, not mended. MP and MN reach 2.10 V gate to drain, 1.93 V gate to source and 2.05 V
+       drain to source in band 00 at vtune_hi, and the bank switches 2.02 V gate to drain. Every figure
+       exceeds 1.8 V by 0.1 to 0.3 V. It stays open in signoff/pending.
+     - ``make crossings`` (doc/crossings.rst)
+   * - R24
+     - m
+     - Replica gate resistors and coupling MIMs give an 18 ns bias time constant.
+     - Dropped with R22, not built.
+     - none
+   * - R25
+     - S
+     - After enable the body overshot to 0.48 V at tt and 0.56 V at ff, above the 0.4 V the clamp must
+       hold.
+     - Fixed. Until the OTA's mirror carries a fifth of its current, a latched start-up switch holds
+       the body at vss, because until then the output branch charges the body with nothing to sink it.
+       The clamp string is switched at the top so that its knee starts low, a MIM keeps the pair from
+       kicking the knee, a dead zone of half the clamp tail keeps it silent below the knee, and a short,
+       low-ratio sink keeps its own loop damped.
+     - project rows body_peak_imbalance, body_peak_startup, body_peak_function, body_peak_test_exit
+       and clamp_ringing (clampstep bench)
+   * - R26
+     - S
+     - The closed loop settled the tap further from half of vcore than test mode, and the loop bench's
+       resting body disagreed with the whole macro's.
+     - Fixed. Two causes were found. The core's p-well to deep n-well diode, written as a kit diode
+       with area 150, injected about 0.6 uA into the body in the simulator while its own junction
+       current read 1.5 pA; the diode is now left to the extraction. The mirror's diode sat 0.1 to
+       0.25 V above the body, which shifted the OTA's balance by several millivolts at the tap; the
+       output side of the mirror now carries two fingers more. The loop bench's resting body agrees
+       with the whole macro's within 15 mV.
+     - imbalance bench (tap_offset_test_mv beside tap_offset_mv); loop bench body_rest_v;
+       ``make loopband``

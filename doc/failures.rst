@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each failure met while building the first schematic, with its cause and the fix that was made.
+Each failure met while building the first schematic and while closing the corners and drawing the
+core and the loop, with its cause and the fix that was made.
 
 Core and tank
 -------------
@@ -58,6 +59,47 @@ Loop resting on the clamp
    The loop then has a unity-gain crossing at tt, but its DC gain is only about 3 dB, because the
    oscillating core moves its tap by only 0.03 V per volt of body. This stays open.
 
+Body current from the p-well diode
+   With the loop closed the tap settled 7 mV below half of vcore at tt, further than in test mode.
+   The core's p-well to deep n-well junction was written as the kit's parasitic diode with area=150,
+   and in the operating point it fed 0.6 uA into the body while the diode's own reported current was
+   1.5 pA. The single-stage OTA had to sink that current through several millivolts of input offset.
+   The instance was removed, because Magic's extraction carries the junction's capacitance and its
+   real leakage is picoamperes.
+
+OTA balanced at its mirror's diode voltage
+   With the tap compared undivided the pair still balanced only with the body near the mirror's
+   diode (0.47 to 0.52 V), so at a body of 0.25 V the OTA needed 3 to 6 mV of input offset. The
+   output side of the mirror carries two fingers more than the diode side, which moves the balance
+   to a body of about 0.19 V at tt.
+
+Body overshoot at enable
+   After enable the body rose to 0.48 V at tt and 0.56 V at ff. The OTA's mirror charged its 10 pF of
+   gate through its own branch for about 150 ns while the output branch charged the body, and the
+   clamp's reference string started at vdd. A latched start-up switch now holds the body at vss until
+   a replica of the mirror diode carries about a fifth of its current, and the clamp string is
+   switched at the top so that its knee rises from 0 V.
+
+Start-up hold set again by a forced tap
+   With the tap forced to the supply, the hold's replica saw the mirror go dark and grounded the body,
+   and loopdc read a body of 0.02 V. A keeper latches the release until the loop is next turned off.
+   At ss the reset pull-up then fought the keeper and stopped at 0.5 V, so the keeper is switched off
+   by loop_on. loopdc now forces the tap in a transient from the released state.
+
+Clamp ringing and a soft knee
+   The first reworked clamp oscillated between its knee and 0.26 V at ff with a period near 100 ns,
+   because the pair's switching kicked the reference through the gate capacitance. A 2 pF MIM holds
+   the reference. Its mirror's diode (a 2 um regular-threshold device) then sat at 0.72 V and put the
+   reference-side pair device into triode, so the clamp let the body reach 0.45 V. The diode is a
+   short lvt device, and the sink is forty times it at 0.15 um, which keeps the second pole fast
+   enough that a step into the clamp settles with one overshoot.
+
+Clamp conducting at rest
+   With a dead zone of a quarter of its tail the clamp started about 60 mV below its reference and,
+   at a body of 0.24 V at tt, its conductance took the loop gain to -28 dB. The dead zone is half of
+   the clamp tail, so the clamp is silent below its reference (0.004 nA at 0.25 V at tt), and the
+   reference ratio was lowered to 0.149 of vdd to keep the body under 0.4 V at ff.
+
 Two-stage OTA not adopted
    A two-stage OTA tried outside the project reached an OTA gain of about 300, but the silent core's
    body showed about -2.4 uS of small-signal conductance, more than the second stage's output
@@ -66,6 +108,22 @@ Two-stage OTA not adopted
 Model bin fault in vco_bias
    nfet_01v8 at w=4, l=1 with two 2 um fingers falls in a bin with negative Dsub and aborts the
    netlist. A single 4 um finger at l=2 is used.
+
+Drawn blocks
+------------
+
+Carrier 4.7% low on the drawn core
+   Extraction added about 0.3 pF to each tank node, most of it the coupling MIMs' bottom plates and
+   the varactor gate wiring, and band 11 at vtune 0.2 V fell from 2237 to 2132 MHz at tt. The fixed
+   tank MIMs were trimmed from 26.3 and 23.2 um to 24.3 and 20.9 um square, which restores margins of
+   64, 72 and 69 MHz at tt, ss and ff on the drawn core.
+
+Whole-macro benches timed out on the drawn core
+   Magic writes every finger as a device, so the drawn core brought 213 transistors where the
+   schematic has 20, and the function bench did not finish in 10 minutes. The whole-macro benches
+   simulate the extraction with parallel fingers merged into one device each, all capacitance kept
+   (scripts/mergefingers.py), and the function bench's test-mode run uses a 10 ps step, which the
+   divide ratio does not need finer.
 
 Carrier path
 ------------

@@ -33,17 +33,18 @@ def corner_sections(process, res="nom", cap="nom"):
 def run(deck, process, vdd, temp, folder, extra=(), res="nom", cap="nom", cells=(), name=None):
     """Run deck in folder and return ngspice's output; cells are included unless the deck includes them."""
     os.makedirs(folder, exist_ok=True)
+    root = os.path.abspath(os.getcwd())
+    # nested includes such as benches/macro.inc name their files from the project's root
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
+        handle.write(SPICEINIT + f"setcs sourcepath = ( $sourcepath {root} )\n")
     name = name or f"{os.path.splitext(os.path.basename(deck))[0]}_{process}"
     path = os.path.abspath(os.path.join(folder, f"{name}.sp"))
-    root = os.path.abspath(os.getcwd())
     with open(deck) as handle:
         lines = handle.read().splitlines()
     body = []
     included = set()
     for line in lines[1:]:
-        if line.lower().startswith(".include cells/"):
+        if line.lower().startswith(".include ") and not os.path.isabs(line.split()[1]):
             included.add(line.split()[1])
             line = f".include {root}/{line.split()[1]}"
         body.append(line)

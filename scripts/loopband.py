@@ -1,0 +1,113 @@
+"""Resting body and tap offset of the whole macro at tt against temperature and supply, in test mode
+and with the loop closed; writes doc/loopband.rst and doc/img/loopband.png, generated files."""
+
+import concurrent.futures
+import os
+import sys
+
+import numpy as np
+
+import plainrun
+import vcomeas
+
+DECK = "benches/loopband.sp"
+WINDOW = (0.12, 0.30)
+TEST_EXIT = 200e-9
+TEMPERATURES = (-40, -20, 0, 27, 50, 85)
+SUPPLIES = (1.62, 1.71, 1.89, 1.98)
+
+# the drawn blocks as extracted with their fingers merged, the rest as schematics
+CELLS = ("build/extracted/vco_core.merged.spice", "build/extracted/sdc_loop.merged.spice", "cells/vco_ctrl.spice",
+         "cells/vco_bias.spice", "cells/vco_buf.spice", "cells/cml_div2.spice", "cells/cml2cmos.spice",
+         "cells/tspc_div8.spice")
+
+
+def measure(data, start, stop):
+    """Tap offset from half of vcore (mV) and body (V), averaged over whole carrier cycles."""
+    diff = vcomeas.column(data, "xdut.xp") - vcomeas.column(data, "xdut.xn")
+    offset = vcomeas.column(data, "xdut.tap") - vcomeas.column(data, "xdut.vcore") / 2
+    t = data["time"]
+    return (1e3 * vcomeas.cycle_average(t, offset, diff, start, stop),
+            vcomeas.cycle_average(t, vcomeas.column(data, "xdut.body"), diff, start, stop))
+
+
+def point(temp_vdd):
+    temp, vdd = temp_vdd
+    folder = f"build/loopband/{temp}_{vdd}"
+    plainrun.run(DECK, "tt", vdd, temp, folder, [".param vtune_lo=0.2", f".param vtune_hi={vdd - 0.2:.2f}"],
+                 cells=CELLS, name="loopband")
+    data = vcomeas.read_wrdata(os.path.join(folder, "loopband.dat"))
+    test_offset, _ = measure(data, TEST_EXIT - 50e-9, TEST_EXIT)
+    stop = data["time"][-1]
+    closed_offset, body = measure(data, stop - 50e-9, stop)
+    return temp, vdd, test_offset, closed_offset, body
+
+
+def plot(rows, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(2, 2, figsize=(7.5, 5), sharex="col", dpi=90)
+    for column, (label, key, pick) in enumerate((("temperature (C), 1.8 V", 0, lambda row: row[1] == 1.8),
+                                                  ("supply (V), 27 C", 1, lambda row: row[0] == 27))):
+        chosen = sorted((row for row in rows if pick(row)), key=lambda row: row[key])
+        x = [row[key] for row in chosen]
+        axes[0][column].plot(x, [row[2] for row in chosen], "o--", label="test mode")
+        axes[0][column].plot(x, [row[3] for row in chosen], "o-", label="loop closed")
+        axes[0][column].axhline(0, color="grey", linewidth=0.5)
+        axes[1][column].plot(x, [row[4] for row in chosen], "o-")
+        for edge in WINDOW:
+            axes[1][column].axhline(edge, color="grey", linestyle=":", linewidth=0.8)
+        axes[1][column].set_xlabel(label)
+    axes[0][0].set_ylabel("tap - vcore/2 (mV)")
+    axes[1][0].set_ylabel("body (V)")
+    axes[0][0].legend(fontsize=8)
+    figure.suptitle("codrift-vco at tt, vtune 0.9 V, band 01", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    points = [(temp, 1.8) for temp in TEMPERATURES] + [(27, vdd) for vdd in SUPPLIES]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        rows = list(pool.map(point, points))
+
+    lines = plainrun.generated_header("Loop band at tt", "loopband", "scripts/loopband.py", DECK,
+                                      " with vco_core and sdc_loop as extracted") + [
+        "The whole macro runs at tt, band 01, vtune 0.9 V. Test mode is held for 200 ns and then left, and",
+        "the run goes on to 1000 ns. The test-mode tap offset is the mean of the tap minus half of vcore",
+        "over whole carrier cycles from 150 to 200 ns, and the closed-loop offset and the resting body are",
+        "taken the same way over the last 50 ns. The loop brings the tap nearer to half of vcore where the",
+        "closed-loop offset is the smaller of the two.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - temp (C)",
+        "     - vdd (V)",
+        "     - offset, test mode (mV)",
+        "     - offset, loop closed (mV)",
+        "     - body (V)",
+        "     - body in window",
+        "     - loop nearer",
+    ]
+    for temp, vdd, test_offset, closed_offset, body in rows:
+        inside = WINDOW[0] <= body <= WINDOW[1]
+        lines += [f"   * - {temp}", f"     - {vdd}", f"     - {test_offset:+.1f}", f"     - {closed_offset:+.1f}",
+                  f"     - {body:.3f}", f"     - {'yes' if inside else 'no'}",
+                  f"     - {'yes' if abs(closed_offset) < abs(test_offset) else 'no'}"]
+    band = [row for row in rows if row[1] == 1.8 and WINDOW[0] <= row[4] <= WINDOW[1]]
+    misses = [row for row in rows if WINDOW[0] <= row[4] <= WINDOW[1] and abs(row[3]) >= abs(row[2])]
+    summary = [f"At 1.8 V the body stays inside {WINDOW[0]} to {WINDOW[1]} V at "
+               f"{', '.join(str(row[0]) for row in band) or 'no temperature'} C of those run.",
+               f"Points with the body inside its window where the loop does not bring the tap nearer: {len(misses)}."]
+    lines += ["", *summary, "", ".. image:: img/loopband.png", ""]
+    with open("doc/loopband.rst", "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    plot(rows, "doc/img/loopband.png")
+    print("\n".join(summary))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
