@@ -1,6 +1,8 @@
 """Oscillating tap offset of the open-loop core over corners, vtune and body; writes doc/osctap.rst, a generated file."""
 
+import argparse
 import concurrent.futures
+import functools
 import sys
 import tomllib
 
@@ -22,10 +24,10 @@ def corners():
     return points
 
 
-def sweep(point):
+def sweep(point, core, folder):
     name, process, vdd, temp, res, cap = point
     extra = [".param vtune_lo=0.2", f".param vtune_hi={vdd - 0.2:.2f}"]
-    output = plainrun.run(DECK, process, vdd, temp, "build/osctap", extra, res, cap, name=f"osctap_{name.replace(' ', '_')}")
+    output = plainrun.run(DECK, process, vdd, temp, folder, extra, res, cap, (core,), name=f"osctap_{name.replace(' ', '_')}")
     rows = {}
     for line in output.splitlines():
         if not line.startswith("row "):
@@ -44,11 +46,18 @@ def lever(rows, tune):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--core", default="cells/vco_core.spice", help="vco_core netlist to sweep in place of the cell")
+    parser.add_argument("--record", default="doc/osctap.rst")
+    parser.add_argument("--folder", default="build/osctap")
+    arguments = parser.parse_args()
+
     points = corners()
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        results = list(pool.map(sweep, points))
+        results = list(pool.map(functools.partial(sweep, core=arguments.core, folder=arguments.folder), points))
 
-    lines = plainrun.generated_header("Oscillating tap sweep", "osctap", "scripts/osctap.py", DECK) + [
+    where = "" if arguments.core == "cells/vco_core.spice" else f" with the core taken from {arguments.core}"
+    lines = plainrun.generated_header("Oscillating tap sweep", "osctap", "scripts/osctap.py", DECK, where) + [
         "Each core is vco_core with ind_ct, open loop, band 01, with its body held by a source, and",
         "oscillating from its enable edge with no initial condition. Nine cores (three vtune values,",
         "three bodies) share one enable edge at each corner. The tap offset is the mean of the tap",
@@ -112,7 +121,7 @@ def main():
             f"and the lever spans {min(levers):.3f} to {max(levers):.3f} V/V."]
     lines += [""] + span
     summary += span
-    with open("doc/osctap.rst", "w") as handle:
+    with open(arguments.record, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print("\n".join(summary))
 

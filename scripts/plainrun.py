@@ -30,25 +30,47 @@ def corner_sections(process, res="nom", cap="nom"):
     return switches + [f".include {KIT}/{name}" for name in files]
 
 
+def expand(path):
+    """Lines of a deck with its benches/ includes read in place.
+
+    ngspice resolves an include from the run folder, so a shared bench include and the cells that it
+    names would not be found there.
+    """
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    expanded = []
+    for line in lines:
+        if line.lower().startswith(".include benches/"):
+            expanded += expand(line.split()[1])
+        else:
+            expanded.append(line)
+    return expanded
+
+
 def run(deck, process, vdd, temp, folder, extra=(), res="nom", cap="nom", cells=(), name=None):
-    """Run deck in folder and return ngspice's output; cells are included unless the deck includes them."""
+    """Run deck in folder and return ngspice's output; cells are included unless the deck includes them.
+
+    A cell whose file name matches one of the deck's own cells/ includes takes that include's place,
+    so that a variant kept outside cells/ can be simulated in an unchanged deck.
+    """
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     name = name or f"{os.path.splitext(os.path.basename(deck))[0]}_{process}"
     path = os.path.abspath(os.path.join(folder, f"{name}.sp"))
     root = os.path.abspath(os.getcwd())
-    with open(deck) as handle:
-        lines = handle.read().splitlines()
+    lines = expand(deck)
+    swaps = {os.path.basename(cell): cell for cell in cells}
     body = []
     included = set()
     for line in lines[1:]:
         if line.lower().startswith(".include cells/"):
-            included.add(line.split()[1])
-            line = f".include {root}/{line.split()[1]}"
+            cell = swaps.get(os.path.basename(line.split()[1]), line.split()[1])
+            included.add(cell)
+            line = f".include {os.path.join(root, cell)}"
         body.append(line)
     header = [lines[0], *corner_sections(process, res, cap), ".option seed=1", f".param vdd={vdd}", f".temp {temp}", *extra]
-    header += [f".include {root}/{cell}" for cell in cells if cell not in included]
+    header += [f".include {os.path.join(root, cell)}" for cell in cells if cell not in included]
     with open(path, "w") as handle:
         handle.write("\n".join(header + body) + "\n")
     result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
@@ -81,6 +103,9 @@ if __name__ == "__main__":
     parser.add_argument("--vdd", default="1.8")
     parser.add_argument("--temp", default="27")
     parser.add_argument("--folder", default="build/plain")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
+    parser.add_argument("--cell", action="append", default=[], metavar="PATH")
     arguments = parser.parse_args()
-    sys.stdout.write(run(arguments.deck, arguments.process, arguments.vdd, arguments.temp, arguments.folder,
-                         res=arguments.res, cap=arguments.cap))
+    extra = [f".param {param}" for param in arguments.param]
+    sys.stdout.write(run(arguments.deck, arguments.process, arguments.vdd, arguments.temp, arguments.folder, extra,
+                         res=arguments.res, cap=arguments.cap, cells=arguments.cell))
