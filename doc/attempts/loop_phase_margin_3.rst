@@ -85,5 +85,13 @@ lower it further, so the OTA drives the body to its bottom (about 0.05 V, where 
 saturation) and the loop gain falls to -27 dB. At ff the tap lies 18 to 20 mV above half of vcore,
 the lever is -0.025 V/V, and the whole window of 0.18 V of body buys about 5 mV, so the body rests
 on the clamp (0.29 to 0.30 V) with -37 dB of loop gain. A single stage cannot give a unity-gain
-crossing with the body held at a window end, so loop_phase_margin is met at tt only. The band of
-temperature and supply over which the loop holds at tt is in doc/loopband.rst.
+crossing with the body held at a window end, so loop_phase_margin is met at tt only.
+
+The band of temperature and supply at tt is in doc/loopband.rst. At 1.8 V the body stays inside
+its window from 0 to 85 C, and over 1.62 to 1.98 V at 27 C. The loop brings the tap nearer to half
+of vcore than test mode at every point of that band but one: at 0 C the tap sits only 0.7 mV above
+half of vcore in test mode, while the OTA, whose balance point lies near 0.19 V and whose loop gain
+is about 1, holds the body at 0.14 V and leaves the tap 3.7 mV below. That point stays a listed
+miss. Moving the balance point lower (a mirror ratio of 204 to 192 um) was tried and dropped,
+because the mirror's output conductance grows as its drain falls, and the DC loop gain at tt went
+from +1.1 dB to -2.3 dB, which left no crossing at tt either.
