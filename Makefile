@@ -10,13 +10,13 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 all: test function
 
-$(BENCHES): setup
+$(BENCHES): setup extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extract
 	signoff run $(CONFIG)
 
 loopband: extract

@@ -170,7 +170,7 @@ the last column.
        moves it by only 10 to 16 mV, so no centring serves all three corners.
      - Held. The loop is centred on tt (MN at 28.4 um, OTA balanced with the body near 0.2 V) and
        loop_phase_margin stays open at ss and ff with three recorded attempts (doc/attempts). The lever
-       is -0.025 to -0.044 V/V at vtune 0.9 V over the sign-off corners.
+       is -0.024 to -0.042 V/V at vtune 0.9 V over the sign-off corners.
      - ``make osctap`` (doc/osctap.rst); loop bench at every corner; ``make loopband``
    * - R21
      - S
@@ -186,9 +186,10 @@ the last column.
      - S
      - The DC-coupled core's peak device voltages at ff, 1.98 V, 85 C come close to the 1.8 V
        devices' limit.
-     - Recorded, not mended. MP and MN reach 2.10 V gate to drain, 1.93 V gate to source and 2.05 V
-       drain to source in band 00 at vtune_hi, and the bank switches 2.02 V gate to drain. Every figure
-       exceeds 1.8 V by 0.1 to 0.3 V. It stays open in signoff/pending.
+     - Recorded, not mended. MP and MN reach 2.18 V gate to drain, 1.94 V gate to source and 2.09 V
+       drain to source, and the bank switches 2.02 V gate to drain. Every one of these exceeds 1.8 V,
+       by up to 0.38 V, and at 1.98 V a gate driven from the supply is 0.18 V over by itself. It stays
+       open in signoff/pending.
      - ``make crossings`` (doc/crossings.rst)
    * - R24
      - m

@@ -20,9 +20,9 @@ drawn blocks:
 Results
 -------
 
-Whole-macro figures are from the imbalance bench (nominal run and 8 mismatch samples, vco_core
-and sdc_loop extracted with their parallel fingers merged), loop figures from the loop bench, both
-by ``signoff sim`` on the tree of checkout CHECKOUT.
+Whole-macro figures are from the imbalance bench (nominal run and 8 mismatch samples a corner) and
+loop figures from the loop bench, both in the CI run of checkout 3ef2172, with vco_core and sdc_loop
+extracted (capacitance only, parallel fingers merged).
 
 .. list-table::
    :header-rows: 1
@@ -32,45 +32,49 @@ by ``signoff sim`` on the tree of checkout CHECKOUT.
      - ss
      - ff
    * - phase margin, atb open / loaded (deg)
-     - 131 / 136
+     - 142 / 146
      - no crossing
      - no crossing
    * - DC loop gain, oscillating core (dB)
-     - +1.8
+     - +1.1
      - -27
      - -37
    * - unity-gain frequency, atb open (kHz)
-     - 406
+     - 279
      - none
      - none
    * - low-pass pole over crossing, atb open
-     - 7.8
+     - 11.3
      - none
      - none
    * - body at rest, loop bench (V)
-     - 0.243
+     - 0.212
      - 0.041
      - 0.296
-   * - body at rest, whole macro, 8 samples (V)
-     - 0.18 to 0.26
+   * - body at rest, whole macro, 9 runs (V)
+     - 0.164 to 0.234
      - 0.046 to 0.054
      - 0.287 to 0.300
    * - tap offset, test mode (mV)
-     - +5.7 to +7.5
+     - +4.9 to +6.8
      - -15.1 to -12.7
      - +17.8 to +19.6
    * - tap offset, loop closed (mV)
-     - -0.1 to +1.7
+     - -0.7 to +0.4
      - -17.4 to -15.1
      - +11.3 to +12.9
-   * - swing imbalance, test mode / loop closed (%)
-     - 2.9 / 2.8 to 2.9
-     - 2.7 to 2.8 / 2.8 to 2.9
-     - 2.5 to 2.6 / 2.4
+   * - swing imbalance, test mode (%)
+     - 2.87 to 2.93
+     - 2.72 to 2.76
+     - 2.53 to 2.59
+   * - swing imbalance, loop closed (%)
+     - 2.80 to 2.84
+     - 2.77 to 2.87
+     - 2.38 to 2.42
 
-At tt the loop brings the tap from about +6 mV to within 2 mV of half of vcore, with the body near
-the middle of its window. The loop bench's resting body now agrees with the whole macro's to
-within 15 mV at every corner.
+At tt the loop brings the tap from about +6 mV to within 1 mV of half of vcore, with the body near
+the middle of its window. The loop bench's resting body agrees with the whole macro's nominal run
+(0.200, 0.050 and 0.292 V) to within 12 mV at every corner.
 
 At 1.62 V and -40 C (ss) the undivided tap sits at the edge of the pair's common-mode range: the
 tail has 51 mV across it against a saturation voltage of 113 mV and delivers 41 uA instead of the

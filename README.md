@@ -55,102 +55,117 @@ The self-test pins (ref_clk, st_lo, st_hi, st_flag) come with the self-test logi
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet) and come from one run of `.ci/run`
-on a clean clone of commit 0687fdb (2026-12-24). Rows of the specification marked extracted are judged on the schematic
-until the core is drawn. A dash marks a row that the specification states at the typical corner only.
-The imbalance and body rows take 8 fixed-seed mismatch samples at each corner.
+The figures below come from one run of `.ci/run` on a clean clone of commit 3ef2172 (2026-12-25).
+vco_core and sdc_loop are simulated as drawn: Magic's extraction with capacitance only, with the
+parallel fingers of each device merged into one (scripts/mergefingers.py). Every other block is
+simulated from its schematic. The Source column says which rows that makes extracted. A dash marks
+a row that the specification states at the typical corner only. The imbalance and body rows take
+the nominal run and 8 fixed-seed mismatch samples at each corner.
 
-| Figure | Limit | Unit | tt | ss | ff | Status |
-|---|---|---|---|---|---|---|
-| Divide ratio, carrier over div16 | 15.9 to 16.1 | | 16.00 | 16.00 | 16.00 | met |
-| Power, oscillating and dividing | at most 11 | mW | 9.80 | - | - | met |
-| Supply current, en low | at most 10 | uA | 4.4 | 3.7 | 6.6 | met (project row) |
-| Start-up to 400 mVpp, vtune_lo | at most 150 | ns | 1.1 | 4.9 | 0.9 | met |
-| Start-up to 400 mVpp, vtune_hi | at most 150 | ns | 1.1 | 2.2 | 0.9 | met |
-| Band coverage margin, best code | at least 0 | MHz | 61.8 | 77.4 | 42.0 | met |
-| Kvco ratio, vtune 0.4 to 1.4 V | at most 4 | | 1.58 | - | - | met |
-| Frequency drift, -40 to 85 C, vtune 0.9 V | at most 2 | % | 1.05 | - | - | met |
-| Swing imbalance | at most 10 | % | 3.00 to 3.05 | 3.06 to 3.12 | 2.49 to 2.55 | met |
-| Body settled within 5 mV of final, from enable | at most 1000 | ns | 275 | 415 | 164 | met |
-| Loop phase margin, lower of atb open and loaded | at least 60 | deg | 133 | no crossing | no crossing | open |
-| DC loop gain with the oscillating core, atb loaded | (plan: 20) | dB | 2.6 | -21 | -60 | open |
-| Tap low-pass pole over loop crossing, atb open | at least 4 | | 35 | no crossing | no crossing | open (project row) |
-| Settled body | 0.12 to 0.30 | V | 0.33 | 0.25 to 0.27 | 0.33 | open (project row) |
-| Body with the loop driven to its limit | at most 0.40 | V | 0.31 | 0.27 | 0.37 | met |
-| Body in test mode | at most 10 | mV | 0.000 | 0.000 | 0.000 | met |
-| div16 edges with a dead core | 0 | | 0 | 0 | 0 | met (project row) |
-| Phase noise at 1 MHz, Leeson estimate from .noise and Q 10 | at most -115 (stretch) | dBc/Hz | -124 | -125 | -124 | met, an estimate |
-| Model against transistors | at most 1 | % | | | | not built |
-| Self-test bench, reset, slack and routing | | | | | | not built |
+| Figure | Limit | Unit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Divide ratio, carrier over div16 | 15.9 to 16.1 | | 16.00 | 16.00 | 16.00 | extracted core and loop | met |
+| Power, oscillating and dividing | at most 11 | mW | 9.65 | - | - | extracted core | met |
+| Supply current, en low | at most 10 | uA | 4.4 | 3.7 | 6.8 | extracted core and loop | met (project row) |
+| Start-up to 400 mVpp, vtune_lo | at most 150 | ns | 1.1 | 5.6 | 1.0 | extracted core | met |
+| Start-up to 400 mVpp, vtune_hi | at most 150 | ns | 1.1 | 2.5 | 0.9 | extracted core | met |
+| Band coverage margin, best code | at least 0 | MHz | 65.6 (01) | 76.0 (00) | 46.4 (10) | extracted core | met |
+| Kvco ratio, vtune 0.4 to 1.4 V | at most 4 | | 1.61 | - | - | extracted core | met |
+| Frequency drift, -40 to 85 C, vtune 0.9 V | at most 2 | % | 1.00 | - | - | extracted core | met |
+| Swing imbalance, loop closed | at most 10 | % | 2.80 to 2.84 | 2.73 to 2.87 | 2.38 to 2.42 | extracted core and loop | met |
+| Swing imbalance, test mode (printed beside it) | | % | 2.87 to 2.93 | 2.72 to 2.76 | 2.53 to 2.59 | extracted core and loop | |
+| Tap offset from half of vcore, test mode / loop closed | | mV | +4.9..+6.8 / -0.7..+0.4 | -15.1..-12.7 / -17.4..-15.1 | +17.8..+19.6 / +11.3..+12.9 | extracted core and loop | |
+| Body settled within 5 mV of final, from enable | at most 1000 | ns | 494 to 560 | 478 to 519 | 308 to 356 | extracted core and loop | met |
+| Loop phase margin, lower of atb open and loaded | at least 60 | deg | 142 | no crossing | no crossing | extracted core and loop | open, out of reach at ss and ff (three attempts) |
+| DC loop gain with the oscillating core | | dB | +1.1 | -27 | -37 | extracted core and loop | |
+| Tap low-pass pole over loop crossing, atb open | at least 4 | | 11.3 | no crossing | no crossing | extracted loop | open (project row) |
+| Settled body | 0.12 to 0.30 | V | 0.164 to 0.234 | 0.046 to 0.054 | 0.287 to 0.300 | extracted core and loop | open at ss (project row) |
+| Body with the tap at the supply | at most 0.40 | V | 0.318 | 0.256 | 0.392 | extracted loop | met |
+| Body in test mode | at most 10 | mV | 0.000 | 0.000 | 0.000 | extracted loop | met |
+| Body peak from enable, imbalance / startup / function | at most 0.40 | V | 0.236 / 0.009 / 0.011 | 0.054 / 0.002 / 0.002 | 0.304 / 0.096 / 0.122 | extracted core and loop | met (project rows) |
+| Body peak after leaving test mode | at most 0.40 | V | 0.172 | 0.015 | 0.293 | extracted core and loop | met (project row) |
+| Clamp step, second overshoot over the first | at most 0.2 | | 0 | 0.14 | 0 | extracted loop | met (project row) |
+| div16 edges with a dead core | 0 | | 0 | 0 | 0 | schematic | met (project row) |
+| Phase noise at 1 MHz, Leeson estimate from .noise and Q 10 | at most -115 (stretch) | dBc/Hz | -124.5 | -124.9 | -124.0 | extracted core | met, an estimate |
+| Model against transistors | at most 1 | % | | | | | not built |
+| Self-test bench, reset, slack and routing | | | | | | | not built |
 
-The carrier is 2473 MHz at tt in band 01 with vtune at 0.9 V, and the core draws about 3.1 mA. The
-correction loop is closed in normal mode and its body moves, but the oscillating core moves its tap by
-only 0.023 to 0.042 V per volt of body (0.06 to 0.08 when silent). The single-stage OTA therefore gives
-a DC loop gain of about 3 dB at tt, and at ss and ff the natural tap offset exceeds the loop's reach,
-so the body rests at 0.05 V and 0.39 V there (loop bench). The tap sweep (doc/tapsweep.rst) shows the
-same from the DC side. These rows stay open in signoff/pending.
+The drawn blocks sign off in their own configurations: signoff/vco_core.toml (core start-up with
+the body at 0 V, band 11, vtune_lo: 0.35, 1.20 and 0.27 ns at tt, ss and ff) and
+signoff/sdc_loop.toml (body with the tap at the supply, at most 0.40 V and at least 0.20 V: 0.328,
+0.250 and 0.379 V), both with zero DRC errors in KLayout's deck and Magic's rules and an LVS match,
+and each with its planted fault caught.
+
+The carrier is 2472 MHz at tt in band 01 with vtune at 0.9 V, and the core draws about 3.0 mA. The
+correction loop is centred on the typical corner: at tt, 27 C it brings the tap from about +6 mV to
+within 1 mV of half of vcore, with the body near the middle of its window. The oscillating core
+moves its tap by only 0.024 to 0.042 V per volt of body (doc/osctap.rst), so at ss and ff the tap's
+own offset lies beyond what the body window can correct and the body rests at a window end with no
+loop gain. The three attempts at the phase-margin row are recorded in doc/attempts, and the band of
+temperature and supply over which the loop holds at tt is in doc/loopband.rst.
+
+![loop band at tt](doc/img/loopband.png)
 
 ### CPU time
 
 Each bench is one single-threaded ngspice run per corner and sample. The times below are the wall
-times of the tt runs during the same CI run, with eight runs in parallel on eight cores, which is close
-to their CPU time.
+times of the runs during the same CI run, with up to eight runs in parallel on eight cores, which is
+close to their CPU time.
 
-| Bench | Runs in CI | Time of one tt run (s) |
-|---|---|---|
-| function | 3 | 145 |
-| startup | 3 | 131 |
-| tuning | 3 | 115 |
-| kvco | 1 | 95 |
-| tempco | 1 | 52 |
-| imbalance | 24 (8 samples a corner) | 199 |
-| loop | 3 | 26 |
-| loopdc | 3 | under 1 |
-| noise | 3 | 16 |
-| deadcore | 3 | 27 |
+| Bench | Runs in CI | Time of one tt run (s) | Sum over its runs (min) |
+|---|---|---|---|
+| function | 3 | 165 | 8.4 |
+| startup | 3 | 103 | 5.0 |
+| tuning | 3 | 94 | 4.8 |
+| kvco | 1 | 74 | 1.2 |
+| tempco | 1 | 46 | 0.8 |
+| imbalance | 27 (nominal and 8 samples a corner) | 110 | 59.1 |
+| loop | 3 | 13 | 0.7 |
+| loopdc | 3 | 1 | under 0.1 |
+| clampstep | 3 | 9 | 0.4 |
+| noise | 3 | 21 | 1.0 |
+| deadcore | 3 | 18 | 0.9 |
 
-The whole CI run took 18 minutes of wall time and 115 minutes of CPU time on eight cores. The imbalance
-samples are about two thirds of it.
+The whole CI run, with the layouts, their extraction, DRC, LVS and the three configurations, took
+12.6 minutes of wall time and 82 minutes of CPU time (user and system, measured with
+`/usr/bin/time -v`) on eight cores. On two cores it would take about 45 minutes. The imbalance samples
+are about three quarters of it. Outside CI, `make osctap` took 2.3, `make loopband` 23 and
+`make crossings` 17 minutes of CPU time on this checkout's design. Without the merged fingers the drawn core alone carries 213
+transistors against the schematic's 20, and the function bench did not finish in 10 minutes.
 
 ## Layout
 
-vco_core is drawn by layout/vco_core.tcl, a Magic script that places the kit's own device generators
-and draws every wire by hand. `make layout` writes build/gds/vco_core.gds, and `make layout-png` draws
-doc/img/vco_core_layout.png from it with layout/snapshot.py (drawing layers only).
+vco_core and sdc_loop are drawn by layout/vco_core.tcl and layout/sdc_loop.tcl, Magic scripts that
+place the kit's own device generators and draw every wire by hand, with a few shared drawing
+procedures in layout/draw.tcl. `make layout` writes build/gds/*.gds, `make extract` extracts them
+through `signoff extract` and merges their fingers, and `make layout-png` draws the pictures below
+with layout/snapshot.py (drawing layers only). No GDS or extraction output is committed.
 
 ![vco_core layout](doc/img/vco_core_layout.png)
 
-The tank is mirrored about the vertical axis. The varactor coupling capacitors sit in the top corners
-with the varactors and their gate resistors underneath, and the fixed capacitors and the two bank bits
-follow below. Their top plates join the xp and xn trunks on metal 4, which end at the inductor pins on
-the top edge beside Ctap. The centre column holds, from the top, Ctap, the enable header, MP, MN and
-the two bank switches with their shunts. MP's drain and MN's drain reach their trunks over metal 4
-straps of the same 34 um. MN sits in its own p-well over deep n-well, tapped onto the body pin by its
-guard ring and enclosed by an n-well ring on vdd. The vcore decoupling capacitor, the varactor bias
-divider and the bank bias resistors fill the bottom band. The block is 194 um by 230 um.
+vco_core is 194 um by 230 um. The tank is mirrored about the vertical axis. The varactor coupling
+capacitors sit in the top corners with the varactors and their gate resistors underneath, and the
+fixed capacitors and the two bank bits follow below. Their top plates join the xp and xn trunks on
+metal 4, which end at the inductor pins on the top edge beside Ctap. The centre column holds, from the
+top, Ctap, the enable header, MP, MN and the two bank switches with their shunts. MP's drain and MN's
+drain reach their trunks over metal 4 straps of the same 34 um. MN sits in its own p-well over deep
+n-well, tapped onto the body pin by its guard ring and enclosed by an n-well ring on vdd. The vcore
+decoupling capacitor, the varactor bias divider and the bank bias resistors fill the bottom band.
+Magic extracts no junction between the p-well and the deep n-well, and the schematic no longer
+carries a diode for it (see the design failures, Body current from the p-well diode).
 
-Magic extracts no junction between the p-well and the deep n-well, so cells/vco_core.spice no longer
-carries the pw2dn diode that modelled it. At 150 um2 it loaded the body with about 40 fF, against the
-2 pF or more of the loop's body capacitor.
+![sdc_loop layout](doc/img/sdc_loop_layout.png)
 
-The configuration signoff/vco_core.toml holds the drawn core to its own row, start-up from the enable
-edge with the body held at 0 V, band 11 and vtune at its low end (benches/corestart.sp), simulated on
-the extracted netlist with capacitance only. Its planted fault (tests/faults/mn_pwell_tap_off.patch)
-leaves MN's p-well tap off the body wire and must fail LVS.
+sdc_loop covers 26,848 um2. The OTA pair and its mirror are common-centroid arrays with a dummy at
+each row end, the mirror in four rows, with the output side's two extra fingers placed symmetrically
+in the middle rows. The eight res_high_po units of the tap low-pass and the half-vcore string stand
+side by side in the order rt1 rr1 rr3 rt2 rt3 rr4 rr2 rt4, so that both halves of each divider share
+one centroid. The clamp pair sits side by side in its own well with dummies, and the body and clamp
+reference MIMs with the clamp string fill the right-hand side.
 
-| Check | tt | ss | ff |
-|---|---|---|---|
-| DRC, KLayout deck and Magic's full rules | 0 errors | | |
-| LVS | 34 devices and 13 ports match | | |
-| Start-up to 400 mVpp, extracted (at most 150 ns) | 0.35 ns | 1.20 ns | 0.27 ns |
-| Carrier in that bench, extracted (schematic) | 2132 MHz (2237) | 2064 MHz | 2203 MHz |
-
-Start-up is this fast because the header's turn-on kicks the tank with about 0.4 V differential in its
-first half cycle, and the core holds the swing from there. The extracted wiring adds about 300 fF to each of xp
-and xn. Half of it (155 fF) lies between each tank node and its varactor gate node (vgp, vgn), in
-parallel with the coupling capacitor, and each gate node carries another 73 fF to vss, which narrows
-the varactor's share of the tank. At tt this lowers the carrier in band 11 by 4.7%, which the tuning
-plan must absorb once signoff/vco.toml simulates the drawn core.
+Extraction adds about 0.3 pF to each tank node, most of it the coupling MIMs' bottom plates and the
+varactor gate wiring, so the fixed tank MIMs were trimmed for the drawn core (24.3 and 20.9 um
+square).
 
 ## Setting up and running
 
@@ -158,19 +173,21 @@ The project needs ngspice, Magic, KLayout, Python 3 with NumPy and pytest, make,
 `signoff`, the project's sign-off tool. Only a run that `signoff` closes with `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that the items in signoff/pending are still open.
 
-On a fresh machine these two commands do all the set-up. The first runs the main job, the function
-bench of the whole macro at the typical corner, and the second passes the tests:
+On a fresh machine these two commands do all the set-up. The first draws and extracts the core and
+the loop and runs the main job, the function bench of the whole macro at the typical corner, and the
+second passes the tests:
 
 ```
 make function
 make test
 ```
 
-`make layout` builds the GDS of the drawn blocks, which the sign-off of their own configurations
-reads. `make signoff` runs the sign-off of signoff/vco.toml, and CI (`.ci/run`) runs every
-configuration. `make BENCH CORNER=ss` runs one bench
-at one corner, and `make tapsweep`, `make osctap`, `make crossings`, `make cv` and `make bankstress` run the
-sweeps kept outside CI.
+`make layout` builds the GDS of the drawn blocks and `make extract` their merged extraction, which
+signoff/vco.toml simulates; `make BENCH` and `make signoff` build both first. `make signoff` runs
+the sign-off of signoff/vco.toml, and CI (`.ci/run`) runs every configuration. `make BENCH
+CORNER=ss` runs one bench at one corner, and `make tapsweep`, `make osctap`, `make loopband`,
+`make crossings`, `make cv` and `make bankstress` run the sweeps kept outside CI, whose records are
+in doc/. `make loopband` installs matplotlib for its plot.
 
 ## Layout of the project
 
@@ -179,9 +196,10 @@ sweeps kept outside CI.
 | cells/ | one hand-written subcircuit a block, the top level codrift_vco.spice and the lumped inductor ind_ct.spice |
 | benches/ | plain ngspice decks, one a bench |
 | scripts/vcomeas.py | derived figures of the benches (start-up, coverage margin, Kvco ratio, drift, imbalance, settling, Leeson estimate) |
-| scripts/tapsweep.py, osctap.py, crossings.py, varactor_cv.py, plainrun.py | sweeps run outside sign-off, in plain ngspice or through `signoff sim` |
+| scripts/mergefingers.py | merges the parallel fingers of an extracted netlist |
+| scripts/tapsweep.py, osctap.py, loopband.py, crossings.py, varactor_cv.py, plainrun.py | sweeps run outside sign-off, in plain ngspice or through `signoff sim` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, and the records of the tap sweeps, the crossings and the varactor C-V |
+| doc/ | design review, design failures, the attempt records, and the records of the tap sweeps, the loop band, the crossings and the varactor C-V |
 | layout/ | layout scripts of the drawn blocks and the picture script |
-| tests/ | tests of the measurement module |
+| tests/ | tests of the measurement module and of the finger merge |
 | tests/faults/ | planted faults, applied by sign-off to a copy of the project |
