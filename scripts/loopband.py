@@ -5,8 +5,6 @@ import concurrent.futures
 import os
 import sys
 
-import numpy as np
-
 import plainrun
 import vcomeas
 
@@ -22,25 +20,18 @@ CELLS = ("build/extracted/vco_core.merged.spice", "build/extracted/sdc_loop.merg
          "cells/tspc_div8.spice")
 
 
-def measure(data, start, stop):
-    """Tap offset from half of vcore (mV) and body (V), averaged over whole carrier cycles."""
-    diff = vcomeas.column(data, "xdut.xp") - vcomeas.column(data, "xdut.xn")
-    offset = vcomeas.column(data, "xdut.tap") - vcomeas.column(data, "xdut.vcore") / 2
-    t = data["time"]
-    return (1e3 * vcomeas.cycle_average(t, offset, diff, start, stop),
-            vcomeas.cycle_average(t, vcomeas.column(data, "xdut.body"), diff, start, stop))
-
-
 def point(temp_vdd):
     temp, vdd = temp_vdd
     folder = f"build/loopband/{temp}_{vdd}"
     plainrun.run(DECK, "tt", vdd, temp, folder, [".param vtune_lo=0.2", f".param vtune_hi={vdd - 0.2:.2f}"],
                  cells=CELLS, name="loopband")
     data = vcomeas.read_wrdata(os.path.join(folder, "loopband.dat"))
-    test_offset, _ = measure(data, TEST_EXIT - 50e-9, TEST_EXIT)
-    stop = data["time"][-1]
-    closed_offset, body = measure(data, stop - 50e-9, stop)
-    return temp, vdd, test_offset, closed_offset, body
+    t = data["time"]
+    stop = t[-1]
+    diff = vcomeas.column(data, "xdut.xp") - vcomeas.column(data, "xdut.xn")
+    body = vcomeas.cycle_average(t, vcomeas.column(data, "xdut.body"), diff, stop - 50e-9, stop)
+    return (temp, vdd, vcomeas.tap_offset_mv(data, TEST_EXIT - 50e-9, TEST_EXIT), vcomeas.tap_offset_mv(data, stop - 50e-9, stop),
+            body)
 
 
 def plot(rows, path):

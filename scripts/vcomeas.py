@@ -194,8 +194,7 @@ def ring_ratio(time, value, start, final_window, ripple_window=2e-9, floor=5e-3)
     """
     value = running_mean(time, value, ripple_window)
     final = np.mean(value[window_mask(time, time[-1] - final_window, time[-1])])
-    mask = time >= start
-    t, v = time[mask], value[mask] - final
+    v = value[time >= start] - final
     if len(v) < 3:
         raise MeasureError("no samples after the step")
     first = int(np.argmax(v))
@@ -375,15 +374,19 @@ def bench_tempco(folder):
     emit("drift_pct", drift_pct(list(figures.values())))
 
 
+def tap_offset_mv(data, start, stop):
+    """Tap minus half of vcore, in mV, averaged over whole carrier cycles of the window."""
+    offset = column(data, "xdut.tap") - column(data, "xdut.vcore") / 2
+    return 1e3 * cycle_average(data["time"], offset, column(data, "xdut.xp") - column(data, "xdut.xn"), start, stop)
+
+
 def tank_state(data, window=20e-9):
     """Swings, imbalance and tap offset from half of vcore (mV) over the last window of a run."""
     t = data["time"]
     stop = t[-1]
-    xp, xn = column(data, "xdut.xp"), column(data, "xdut.xn")
-    swing_p = peak_to_peak(t, xp, stop - window, stop)
-    swing_n = peak_to_peak(t, xn, stop - window, stop)
-    offset = column(data, "xdut.tap") - column(data, "xdut.vcore") / 2
-    return swing_p, swing_n, imbalance_pct(swing_p, swing_n), 1e3 * cycle_average(t, offset, xp - xn, stop - window, stop)
+    swing_p = peak_to_peak(t, column(data, "xdut.xp"), stop - window, stop)
+    swing_n = peak_to_peak(t, column(data, "xdut.xn"), stop - window, stop)
+    return swing_p, swing_n, imbalance_pct(swing_p, swing_n), tap_offset_mv(data, stop - window, stop)
 
 
 def bench_imbalance(folder):
