@@ -12,10 +12,14 @@ xctap tap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * varactors
 xcvp xp vgp sky130_fd_pr__cap_mim_m3_1 w=42 l=42    $ 3.6 pF, three and a half times the varactor's largest value
 xcvn xn vgn sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-xvp vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48 ad=35 as=35 pd=254 ps=254    $ accumulation, source and drain grounded so no channel forms
-xvn vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48 ad=35 as=35 pd=254 ps=254
+xvp vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=240 mult=240 ad=0.148 as=0.148 pd=1.3 ps=1.3    $ accumulation, source and drain grounded so no channel forms
+xvn vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=240 mult=240 ad=0.148 as=0.148 pd=1.3 ps=1.3
 xrvp vgp vbias vss sky130_fd_pr__res_high_po w=0.35 l=40    $ 40 kohm keeps the bias out of the tank q
 xrvn vgn vbias vss sky130_fd_pr__res_high_po w=0.35 l=40    $ 40 kohm keeps the bias out of the tank q
+xcdtp vtune vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=26    $ vtune decoupling beside each varactor, for the carrier that the core puts on vtune
+xcdbp vtune vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=9.8
+xcdtn vtune vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=26
+xcdbn vtune vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=9.8
 
 * varactor gate bias
 xrbt vcore vbias vss sky130_fd_pr__res_high_po w=0.35 l=76    $ 0.62 of vcore puts the c-v step mid vtune

@@ -202,46 +202,70 @@ label_port xn metal5 28 229 38 232
 device xctap $mim 0 205 {} w 50 l 50 wmax 60 lmax 60
 label_port tap metal4 -2 226 2 232
 
-# varactors under their coupling capacitors
+# varactors under their coupling capacitors, five rows of 48 one-micron fingers each, with n+ well taps
+# between the rows so that the well current crosses under 0.56 um of field oxide instead of along a 5 um finger
+set var_rows 5
+set var_pitch 2.7
+set var_base 202.0
 foreach {name x} {xvp -60 xvn 60} {
-    device $name sky130_fd_pr__pfet_01v8 $x 205 {} w 5 l 0.5 nf 48 guard 1 viagt 100 viagb 100 viagl 0 viagr 0
-    set reach [expr {97 - abs($x) - 18.96 - 0.16 - 1.5}]
-    if {$x < 0} {
-        sd_bar $x 0.5 48 all 202.65 203.85 $reach 0
-        stack -95.5 203.25 2 3
-    } else {
-        sd_bar $x 0.5 48 all 202.65 203.85 0 $reach
-        stack 95.5 203.25 2 3
-    }
-    gate_bar $x 0.5 48 bottom 202.295
-
-    # gates on a wide metal2 bar over the top of the ring, into their plate beside the mim at both ends,
-    # because via2 must keep 0.1 um off the mim
     set side [expr {$x < 0 ? -1 : 1}]
-    gate_bar $x 0.5 48 top 207.705 [expr {$x < 0 ? 3.805 : 2.795}] [expr {$x < 0 ? 2.795 : 3.805}]
-    rect metal2 [expr {38.0 * $side}] 207.705 [expr {82.6 * $side}] 210.0
-    stack [expr {81.85 * $side}] 208.9 2 3 1.4 2.0
-    stack [expr {38.4 * $side}] 208.9 2 3 0.6 2.0
-    rect metal3 [expr {37.95 * $side}] 207.7 [expr {38.9 * $side}] 210.0
+    set near [expr {$x - 19.285 * $side}]
+    set far [expr {$x + 19.285 * $side}]
+    for {set row 0} {$row < $var_rows} {incr row} {
+        set y [expr {$var_base + $row * $var_pitch}]
+        device $name$row sky130_fd_pr__pfet_01v8 $x [expr {$y + 1}] {} w 1 l 0.5 nf 48 guard 0
+
+        # every gate fed at both ends, into the plate on both sides of the capacitor
+        foreach {y1 y2} [list [expr {$y - 0.035}] [expr {$y + 0.295}] [expr {$y + 1.705}] [expr {$y + 2.035}]] {
+            rect metal1 [expr {82.55 * $side}] $y1 [expr {38.1 * $side}] $y2
+            stack [expr {81.85 * $side}] [expr {($y1 + $y2) / 2.0}] 1 3 1.4 0.33
+            stack [expr {38.4 * $side}] [expr {($y1 + $y2) / 2.0}] 1 3 0.6 0.33
+        }
+
+        # source and drain strips joined over the channel, out to the vss ring
+        rect metal1 [expr {95.9 * $side}] [expr {$y + 0.5}] [expr {$near + 0.21 * $side}] [expr {$y + 1.5}]
+    }
+
+    # well tap strips below, between and above the rows, on metal2 to a vtune collector at each end
+    for {set row 0} {$row <= $var_rows} {incr row} {
+        set y [expr {$var_base + $row * $var_pitch - 0.35}]
+        rect nsubdiff [expr {$near + 0.085 * $side}] [expr {$y - 0.24}] [expr {$far - 0.085 * $side}] [expr {$y + 0.24}]
+        foreach {layer half} {nsubdiffcont 0.085 locali 0.1 viali 0.085 metal1 0.16 via1 0.13 metal2 0.5} {
+            set inset [expr {$layer eq "metal2" ? -1.315 : 0.185}]
+            rect $layer [expr {$near + $inset * $side}] [expr {$y - $half}] [expr {$far - $inset * $side}] [expr {$y + $half}]
+        }
+    }
+    set top [expr {$var_base + $var_rows * $var_pitch - 0.35}]
+    rect nwell [expr {$near - 0.3 * $side}] [expr {$var_base - 0.8}] [expr {$far + 0.3 * $side}] [expr {$top + 0.45}]
+    foreach collector [list [expr {$near - 0.815 * $side}] [expr {$far + 0.815 * $side}]] {
+        rect metal2 [expr {$collector - 0.5}] 193.6 [expr {$collector + 0.5}] [expr {$top + 0.5}]
+        rect via1 [expr {$collector - 0.4}] 193.7 [expr {$collector + 0.4}] 200.8
+    }
+
+    # plate strips beside the capacitor, where via2 keeps its distance from the mim
+    rect metal3 [expr {82.6 * $side}] [expr {$var_base - 0.3}] [expr {81.0 * $side}] $top
+    rect metal3 [expr {38.9 * $side}] [expr {$var_base - 0.3}] [expr {37.95 * $side}] $top
 }
 
-# vtune bus under both varactors, joined to the bottom sides of their guard rings by short teeth, which keep
-# the bus's wide-metal spacing off the gate bars; under the coupling capacitors it stays on metal1, because
-# metal2 there would add 30 fF from each varactor gate to vtune
-rect metal1 -86.5 193.5 79.645 200.9
+# vtune bus under both varactors; under the coupling capacitors it stays on metal1, because metal2 there
+# would add 30 fF from each varactor gate to vtune
+rect metal1 -86.5 193.5 86.5 200.9
 rect metal2 -38.3 193.5 38.3 200.9
 foreach x {-37.5 -12.5 12.5 37.5} {
     rect via1 [expr {$x - 0.7}] 193.6 [expr {$x + 0.7}] 200.8
 }
-foreach x0 {-79.3 40.7} {
-    for {set k 0} {$k < 27} {incr k} {
-        set x [expr {$x0 + 1.45 * $k}]
-        rect metal1 $x 200.8 [expr {$x + 0.5}] 201.7
-    }
-}
 stack -85 197.2 1 4 1.6 3.2
+stack 85 197.2 1 4 1.6 3.2
 rect metal4 -97 195.6 -84.2 198.8
 label_port vtune metal4 -97 195.6 -94 198.8
+
+# vtune decoupling beside each varactor, split around the bus's via stack
+# the core puts about 0.2 Vpp of carrier on vtune, and a pll's loop filter would not hold it at 2.4 GHz
+foreach {side suffix flip} {-1 p sideways 1 n {}} {
+    device xcdt$suffix $mim [expr {88.3 * $side}] 213.4 $flip w 8.6 l 26
+    device xcdb$suffix $mim [expr {88.3 * $side}] 189.2 $flip w 8.6 l 9.8
+    rect metal4 [expr {92.5 * $side}] 193.5 [expr {84.2 * $side}] 201.5
+}
 
 # varactor gate bias resistors, under the same capacitors
 foreach {name x bias_x} {xrvp -70 -71.245 xrvn 70 71.245} {
