@@ -230,9 +230,17 @@ foreach {name x} {xvp -60 xvn 60} {
     for {set row 0} {$row <= $var_rows} {incr row} {
         set y [expr {$var_base + $row * $var_pitch - 0.35}]
         rect nsubdiff [expr {$near + 0.085 * $side}] [expr {$y - 0.24}] [expr {$far - 0.085 * $side}] [expr {$y + 0.24}]
-        foreach {layer half} {nsubdiffcont 0.085 locali 0.1 viali 0.085 metal1 0.16 via1 0.13 metal2 0.5} {
-            set inset [expr {$layer eq "metal2" ? -1.315 : 0.185}]
-            rect $layer [expr {$near + $inset * $side}] [expr {$y - $half}] [expr {$far - $inset * $side}] [expr {$y + $half}]
+        foreach {layer half} {nsubdiffcont 0.085 locali 0.1} {
+            rect $layer [expr {$near + 0.185 * $side}] [expr {$y - $half}] [expr {$far - 0.185 * $side}] [expr {$y + $half}]
+        }
+        rect metal2 [expr {$near - 1.315 * $side}] [expr {$y - 0.16}] [expr {$far + 1.315 * $side}] [expr {$y + 0.16}]
+
+        # metal1 only in short pads up to the strip, to keep the gate bars' coupling to vtune low
+        for {set pad 0} {$pad < 25} {incr pad} {
+            set px [expr {$x + ($pad - 12) * 1.58}]
+            rect metal1 [expr {$px - 0.25}] [expr {$y - 0.16}] [expr {$px + 0.25}] [expr {$y + 0.16}]
+            rect viali [expr {$px - 0.17}] [expr {$y - 0.085}] [expr {$px + 0.17}] [expr {$y + 0.085}]
+            rect via1 [expr {$px - 0.13}] [expr {$y - 0.13}] [expr {$px + 0.13}] [expr {$y + 0.13}]
         }
     }
     set top [expr {$var_base + $var_rows * $var_pitch - 0.35}]
