@@ -92,9 +92,10 @@ build/gds/%.gds: layout/%.tcl
 # every finger as a device and the drawn blocks would otherwise run several times slower
 extract: $(DRAWN:%=build/extracted/%.merged.spice)
 
-build/extracted/%.merged.spice: build/gds/%.gds scripts/mergefingers.py
+# merged devices keep their schematic names, so that a bench's alter reaches schematic and extraction alike
+build/extracted/%.merged.spice: build/gds/%.gds cells/%.spice scripts/mergefingers.py
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) scripts/mergefingers.py build/extracted/$*.spice $@
+	$(PYTHON) scripts/mergefingers.py build/extracted/$*.spice $@ cells/$*.spice
 
 layout-png: $(DRAWN:%=doc/img/%_layout.png)
 

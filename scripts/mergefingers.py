@@ -133,9 +133,88 @@ def write(groups):
                    f"{sizes} m={count} mult={count}\n")
 
 
+def device_key(nets, model, width, length):
+    drain, gate, source, body = nets
+    return (tuple(sorted((drain, source))), gate, body, model.lower(), f"{width:.9g}", f"{length:.9g}")
+
+
+def schematic_devices(lines):
+    """Instance name of every MOS device in a schematic, by subcircuit and by the key its fingers merge under.
+
+    A schematic device of nf fingers is matched on one finger's width. Two schematic devices under one key
+    would make the name a guess, so they are refused.
+    """
+    devices = {}
+    cell = None
+    for line in logical_lines(lines):
+        fields = line.split("$")[0].split()
+        if not fields:
+            continue
+        head = fields[0].lower()
+        if head == ".subckt":
+            cell = fields[1].lower()
+            continue
+        if head.startswith(".ends"):
+            cell = None
+            continue
+        if not head.startswith("x") or len(fields) < 6 or not MODEL.fullmatch(fields[5].lower()):
+            continue
+        params = {}
+        for field in fields[6:]:
+            key, sep, value = field.partition("=")
+            if not sep:
+                raise NetlistError(f"{fields[0]}: not a parameter: {field!r}")
+            params[key.lower()] = number(value)
+        if params.get("w", 0.0) <= 0.0 or params.get("l", 0.0) <= 0.0 or params.get("nf", 1.0) < 1.0:
+            raise NetlistError(f"{fields[0]}: no positive w, l and nf")
+        key = device_key(fields[1:5], fields[5], params["w"] / params.get("nf", 1.0), params["l"])
+        names = devices.setdefault(cell, {}).setdefault(key, [])
+        names.append(fields[0])
+    return devices
+
+
+def keep_names(merged, schematic):
+    """Merged lines with each merged device renamed after the schematic device that it matches.
+
+    A device that falls in more than one part (fingers of different junction classes) keeps Magic's
+    names, so a probe by the schematic name fails instead of reaching part of the device.
+    """
+    cell = None
+    parts = {}
+    for line in merged:
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            cell = fields[1].lower()
+        if len(fields) > 5 and fields[0].lower().startswith("x") and MODEL.fullmatch(fields[5].lower()):
+            params = dict(field.split("=", 1) for field in fields[6:])
+            key = device_key(fields[1:5], fields[5], number(params["w"]), number(params["l"]))
+            parts.setdefault((cell, key), []).append(fields[0])
+    renames = {}
+    taken = set()
+    for (cell, key), names in parts.items():
+        matches = schematic.get(cell, {}).get(key, [])
+        if len(matches) > 1:
+            raise NetlistError(f"{' and '.join(matches)} in the schematic both match {names[0]}")
+        if len(matches) == 1 and len(names) == 1:
+            if (cell, matches[0].lower()) in taken:
+                raise NetlistError(f"{matches[0]} would name two merged devices")
+            taken.add((cell, matches[0].lower()))
+            renames[(cell, names[0])] = matches[0]
+    out = []
+    cell = None
+    for line in merged:
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            cell = fields[1].lower()
+        if fields and (cell, fields[0]) in renames:
+            line = renames[(cell, fields[0])] + line[len(fields[0]):]
+        out.append(line)
+    return out
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: mergefingers.py EXTRACTED MERGED", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: mergefingers.py EXTRACTED MERGED [SCHEMATIC]", file=sys.stderr)
         return 2
     try:
         with open(argv[1]) as handle:
@@ -143,6 +222,12 @@ def main(argv):
         if not any(line.lower().startswith(".subckt") for line in lines):
             raise NetlistError(f"{argv[1]}: no subcircuit")
         merged = merge(lines)
+        if len(argv) == 4:
+            with open(argv[3]) as handle:
+                schematic = schematic_devices(handle.readlines())
+            if not schematic:
+                raise NetlistError(f"{argv[3]}: no MOS device in a subcircuit")
+            merged = keep_names(merged, schematic)
     except (OSError, NetlistError) as error:
         print(f"mergefingers: {error}", file=sys.stderr)
         return 1

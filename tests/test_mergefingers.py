@@ -191,3 +191,62 @@ def test_file_without_subcircuit_fails(tmp_path):
     source = tmp_path / "empty.spice"
     source.write_text("* nothing here\n")
     assert mergefingers.main(["mergefingers.py", str(source), str(tmp_path / "out.spice")]) == 1
+
+
+SCHEMATIC = """.subckt core vdd vss xp xn vt
+xmp vdd xn xp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=3 ad=1 as=1 pd=9 ps=9    $ pair
+xmn xn xp vss vss sky130_fd_pr__nfet_01v8_lvt w=3.55 l=0.15 ad=0.5 as=0.5 pd=3.9 ps=3.9
+.ends
+"""
+
+
+def named(netlist, schematic):
+    merged = mergefingers.merge(netlist.splitlines(keepends=True))
+    devices = mergefingers.schematic_devices(schematic.splitlines(keepends=True))
+    return [line.split()[0] for line in mergefingers.keep_names(merged, devices) if "fet" in line]
+
+
+def test_merged_device_takes_the_schematic_name():
+    names = named(NETLIST, SCHEMATIC)
+    assert "xmp" in names and "xmn" in names
+    assert "X0" not in names and "X3" not in names
+
+
+def test_device_without_a_schematic_match_keeps_its_name():
+    # X4 is 2 um wide, which no schematic finger is
+    assert "X4" in named(NETLIST, SCHEMATIC)
+
+
+def test_two_schematic_matches_are_refused():
+    twice = SCHEMATIC.replace(".ends", "xmn2 vss xp xn vss sky130_fd_pr__nfet_01v8_lvt w=3.55 l=0.15\n.ends")
+    with pytest.raises(NetlistError, match="xmn and xmn2"):
+        named(NETLIST, twice)
+
+
+def test_device_split_by_junction_class_keeps_magic_names():
+    split = fingers("X0 a b a d sky130_fd_pr__pfet_01v8 ad=988 pd=2855 as=0.15 ps=1.29 w=1 l=0.5",
+                    "X1 a b a d sky130_fd_pr__pfet_01v8 ad=0.15 pd=1.29 as=0 ps=0 w=1 l=0.5",
+                    "X2 a b a d sky130_fd_pr__pfet_01v8 ad=0.15 pd=1.29 as=0 ps=0 w=1 l=0.5")
+    schematic = ".subckt cell a b c d\nxv a b a d sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=3 mult=3\n.ends\n"
+    assert sorted(named(split, schematic)) == ["X0", "X1"]
+
+
+def test_schematic_argument_names_the_written_devices(tmp_path):
+    source = tmp_path / "core.spice"
+    source.write_text(NETLIST)
+    schematic = tmp_path / "core.sch.spice"
+    schematic.write_text(SCHEMATIC)
+    target = tmp_path / "core.merged.spice"
+    assert mergefingers.main(["mergefingers.py", str(source), str(target), str(schematic)]) == 0
+    assert any(line.startswith("xmp xp xn vdd vdd ") for line in target.read_text().splitlines())
+
+
+@pytest.mark.parametrize("text", ["* no devices\n", ".subckt core a\nxm a b c d sky130_fd_pr__nfet_01v8 w=1 l\n.ends\n"])
+def test_empty_or_garbled_schematic_fails(tmp_path, text):
+    source = tmp_path / "core.spice"
+    source.write_text(NETLIST)
+    schematic = tmp_path / "bad.spice"
+    schematic.write_text(text)
+    target = tmp_path / "out.spice"
+    assert mergefingers.main(["mergefingers.py", str(source), str(target), str(schematic)]) == 1
+    assert not target.exists()
