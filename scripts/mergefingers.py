@@ -176,8 +176,9 @@ def schematic_devices(lines):
 def keep_names(merged, schematic):
     """Merged lines with each merged device renamed after the schematic device that it matches.
 
-    A device that falls in more than one part (fingers of different junction classes) keeps Magic's
-    names, so a probe by the schematic name fails instead of reaching part of the device.
+    Where Magic's junction areas split a device into parts, the name goes to a part only if every other
+    part is a lone finger, which holds 1/m of the device. Otherwise every part keeps Magic's name, so
+    that a probe by the schematic name fails instead of reaching part of the device.
     """
     cell = None
     parts = {}
@@ -188,18 +189,19 @@ def keep_names(merged, schematic):
         if len(fields) > 5 and fields[0].lower().startswith("x") and MODEL.fullmatch(fields[5].lower()):
             params = dict(field.split("=", 1) for field in fields[6:])
             key = device_key(fields[1:5], fields[5], number(params["w"]), number(params["l"]))
-            parts.setdefault((cell, key), []).append(fields[0])
+            parts.setdefault((cell, key), []).append((int(number(params["m"])), fields[0]))
     renames = {}
     taken = set()
-    for (cell, key), names in parts.items():
+    for (cell, key), found in parts.items():
         matches = schematic.get(cell, {}).get(key, [])
         if len(matches) > 1:
-            raise NetlistError(f"{' and '.join(matches)} in the schematic both match {names[0]}")
-        if len(matches) == 1 and len(names) == 1:
+            raise NetlistError(f"{' and '.join(matches)} in the schematic both match {found[0][1]}")
+        found.sort(reverse=True)
+        if len(matches) == 1 and all(count == 1 for count, _ in found[1:]) and (len(found) == 1 or found[0][0] > 1):
             if (cell, matches[0].lower()) in taken:
                 raise NetlistError(f"{matches[0]} would name two merged devices")
             taken.add((cell, matches[0].lower()))
-            renames[(cell, names[0])] = matches[0]
+            renames[(cell, found[0][1])] = matches[0]
     out = []
     cell = None
     for line in merged:

@@ -223,12 +223,22 @@ def test_two_schematic_matches_are_refused():
         named(NETLIST, twice)
 
 
-def test_device_split_by_junction_class_keeps_magic_names():
-    split = fingers("X0 a b a d sky130_fd_pr__pfet_01v8 ad=988 pd=2855 as=0.15 ps=1.29 w=1 l=0.5",
-                    "X1 a b a d sky130_fd_pr__pfet_01v8 ad=0.15 pd=1.29 as=0 ps=0 w=1 l=0.5",
-                    "X2 a b a d sky130_fd_pr__pfet_01v8 ad=0.15 pd=1.29 as=0 ps=0 w=1 l=0.5")
-    schematic = ".subckt cell a b c d\nxv a b a d sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=3 mult=3\n.ends\n"
-    assert sorted(named(split, schematic)) == ["X0", "X1"]
+def split_fingers(lone):
+    lines = ["X0 a b a d sky130_fd_pr__pfet_01v8 ad=988 pd=2855 as=0.15 ps=1.29 w=1 l=0.5"]
+    lines += [f"X{k} a b a d sky130_fd_pr__pfet_01v8 ad=988 pd=2855 as=0.15 ps=1.29 w=1 l=0.5" for k in (1, 2) if not lone]
+    lines += [f"X{k} a b a d sky130_fd_pr__pfet_01v8 ad=0.15 pd=1.29 as=0 ps=0 w=1 l=0.5" for k in (3, 4, 5)]
+    return fingers(*lines)
+
+
+SPLIT_SCHEMATIC = ".subckt cell a b c d\nxv a b a d sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=6 mult=6\n.ends\n"
+
+
+def test_lone_finger_split_off_leaves_the_name_to_the_rest():
+    assert sorted(named(split_fingers(lone=True), SPLIT_SCHEMATIC)) == ["X0", "xv"]
+
+
+def test_device_split_in_larger_parts_keeps_magic_names():
+    assert sorted(named(split_fingers(lone=False), SPLIT_SCHEMATIC)) == ["X0", "X3"]
 
 
 def test_schematic_argument_names_the_written_devices(tmp_path):
