@@ -94,7 +94,7 @@ extract: $(DRAWN:%=build/extracted/%.merged.spice)
 
 # merged devices keep their schematic names, so that a bench's alter reaches schematic and extraction alike
 build/extracted/%.merged.spice: build/gds/%.gds cells/%.spice scripts/mergefingers.py
-	signoff extract signoff/$*.toml $*
+	signoff extract $(if $(filter vco_core,$*),-D merged=) signoff/$*.toml $*
 	$(PYTHON) scripts/mergefingers.py build/extracted/$*.spice $@ cells/$*.spice
 
 layout-png: $(DRAWN:%=doc/img/%_layout.png)

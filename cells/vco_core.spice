@@ -12,8 +12,8 @@ xctap tap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * varactors
 xcvp xp vgp sky130_fd_pr__cap_mim_m3_1 w=42 l=42    $ 3.6 pF, three and a half times the varactor's largest value
 xcvn xn vgn sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-xvp vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=240 mult=240 ad=0.148 as=0.148 pd=1.3 ps=1.3    $ accumulation, source and drain grounded so no channel forms
-xvn vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=240 mult=240 ad=0.148 as=0.148 pd=1.3 ps=1.3
+xvp vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=480 mult=480 ad=0.074 as=0.074 pd=0.8 ps=0.8    $ accumulation, source and drain grounded so no channel forms
+xvn vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=480 mult=480 ad=0.074 as=0.074 pd=0.8 ps=0.8
 xrvp vgp vbias vss sky130_fd_pr__res_high_po w=0.35 l=40    $ 40 kohm keeps the bias out of the tank q
 xrvn vgn vbias vss sky130_fd_pr__res_high_po w=0.35 l=40    $ 40 kohm keeps the bias out of the tank q
 xcdtp vtune vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=26    $ vtune decoupling beside each varactor, for the carrier that the core puts on vtune

@@ -202,10 +202,12 @@ label_port xn metal5 28 229 38 232
 device xctap $mim 0 205 {} w 50 l 50 wmax 60 lmax 60
 label_port tap metal4 -2 226 2 232
 
-# varactors under their coupling capacitors, five rows of 48 one-micron fingers each, with n+ well taps
+# varactors under their coupling capacitors, ten rows of 48 half-micron fingers each, with n+ well taps
 # between the rows so that the well current crosses under 0.56 um of field oxide instead of along a 5 um finger
-set var_rows 5
-set var_pitch 2.7
+set var_w 0.5
+set var_rows 10
+set var_height [expr {$var_w + 1.0}]
+set var_pitch [expr {$var_height + 0.7}]
 set var_base 202.0
 foreach {name x} {xvp -60 xvn 60} {
     set side [expr {$x < 0 ? -1 : 1}]
@@ -213,17 +215,17 @@ foreach {name x} {xvp -60 xvn 60} {
     set far [expr {$x + 19.285 * $side}]
     for {set row 0} {$row < $var_rows} {incr row} {
         set y [expr {$var_base + $row * $var_pitch}]
-        device $name$row sky130_fd_pr__pfet_01v8 $x [expr {$y + 1}] {} w 1 l 0.5 nf 48 guard 0
+        device $name$row sky130_fd_pr__pfet_01v8 $x [expr {$y + $var_height / 2.0}] {} w $var_w l 0.5 nf 48 guard 0
 
         # every gate fed at both ends, into the plate on both sides of the capacitor
-        foreach {y1 y2} [list [expr {$y - 0.035}] [expr {$y + 0.295}] [expr {$y + 1.705}] [expr {$y + 2.035}]] {
+        foreach {y1 y2} [list [expr {$y - 0.035}] [expr {$y + 0.295}] [expr {$y + $var_height - 0.295}] [expr {$y + $var_height + 0.035}]] {
             rect metal1 [expr {82.55 * $side}] $y1 [expr {38.1 * $side}] $y2
             stack [expr {81.85 * $side}] [expr {($y1 + $y2) / 2.0}] 1 3 1.4 0.33
             stack [expr {38.4 * $side}] [expr {($y1 + $y2) / 2.0}] 1 3 0.6 0.33
         }
 
         # source and drain strips joined over the channel, out to the vss ring
-        rect metal1 [expr {95.9 * $side}] [expr {$y + 0.5}] [expr {$near + 0.21 * $side}] [expr {$y + 1.5}]
+        rect metal1 [expr {95.9 * $side}] [expr {$y + 0.5}] [expr {$near + 0.21 * $side}] [expr {$y + 0.5 + $var_w}]
     }
 
     # well tap strips below, between and above the rows, on metal2 to a vtune collector at each end

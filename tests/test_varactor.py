@@ -36,12 +36,12 @@ def test_kit_equations_by_hand():
 
 
 def test_drawn_varactor_in_depletion_by_hand():
-    fingers = 240
-    finger = 1.15 * 48.2 * (1.04 / 0.46) / 12 + 145.28 / 2
-    taps = 182 / ((38.2 - 0.12 + 0.17) / 0.34) / 5
-    well = 1700 * (0.48 + 0.56) / (2 * (48 * 0.79 + 0.04)) / 5
+    fingers = 480
+    finger = 1.15 * 48.2 * (0.54 / 0.46) / 12 + 145.28 / 2
+    taps = 182 / ((38.2 - 0.12 + 0.17) / 0.34) / 10
+    well = 1700 * (0.23 + 0.56) / (2 * (48 * 0.79 + 0.04)) / 10
     expected = (finger / fingers + taps + well) * (1 + (27 - 30) * 3e-3)
-    assert expected == pytest.approx(5.28, abs=0.01)
+    assert expected == pytest.approx(2.07, abs=0.01)
     assert varactor.resistance(-0.6, "tt", 27) == pytest.approx(expected, rel=1e-3)
 
 
@@ -72,7 +72,7 @@ def test_quality_is_reactance_over_resistance():
 
 def test_body_resistor_by_the_share_of_the_fingers():
     share = 0.418 + 0.048 * math.tanh((0.8 - 0.05) / 0.45)
-    assert varactor.body_resistor(0.8, "tt", 27) == pytest.approx(240 * varactor.resistance(0.8, "tt", 27) / share)
+    assert varactor.body_resistor(0.8, "tt", 27) == pytest.approx(480 * varactor.resistance(0.8, "tt", 27) / share)
 
 
 @pytest.mark.parametrize("corner", ["sf", "", None])
