@@ -6,7 +6,7 @@ DRAWN := vco_core sdc_loop
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup test signoff selftest selftest-cases selftest-gates stmacro flow skew loopband tuningcurves loopgain tapsweep osctap crossings cv bankstress layout layout-png model-record rcstart $(BENCHES)
+.PHONY: all setup test signoff selftest selftest-cases selftest-gates stmacro flow skew loopband tuningcurves loopgain tapsweep osctap crossings cv varactor-record bankstress layout layout-png model-record rcstart $(BENCHES)
 
 all: test function
 
@@ -68,6 +68,10 @@ skew: extract
 
 cv:
 	$(PYTHON) scripts/varactor_cv.py
+
+varactor-record: setup
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/varactor_record.py
 
 # start-up and tank q on magic's resistive extraction of the drawn core; each corner's transient takes many minutes
 rcstart: setup build/gds/vco_core.gds build/extracted/vco_core.merged.spice
