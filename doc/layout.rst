@@ -35,17 +35,16 @@ along their length. They are 10 um wide down to mp and mn and 4 um wide on to th
 5 is broken for 6.3 um where vdd and en_b cross. The top plates of the coupling, fixed and bank
 capacitors join the trunks on metal 4.
 
-Each varactor's guard ring, which is its n-well tap and so the vtune node, is contacted along both
-long sides. A vtune bus runs under both varactors and joins the bottom sides of their rings by short
-metal 1 teeth, which keep the bus's wide-metal spacing off the gate bars. Under the coupling
-capacitors the bus is metal 1 alone, because metal 2 there would add about 30 fF from each varactor
-gate to vtune. Between the capacitors it is metal 1 and metal 2. Magic puts 8 ohm between the two
-varactors' wells, against 135 ohm in the first drawing, where each ring was contacted on one short
-side only.
+Each varactor is ten rows of 48 fingers with n+ tap strips along both sides of every row, strapped on
+metal 2 to a collector at each end of the array (doc/varactor.rst). Both collectors land on a vtune
+bus that runs under both varactors. Under the coupling capacitors the bus is metal 1 alone, because
+metal 2 there would add about 30 fF from each varactor gate to vtune. Between the capacitors it is
+metal 1 and metal 2. A vtune decoupling MIM of about 0.7 pF sits beside each varactor, between it and
+the cell edge.
 
-Each varactor's gates are joined by a metal 2 bar 2.3 um wide that runs over the top of its guard
-ring and drops into the coupling capacitor's bottom plate at both ends, through via2 arrays on the
-plate's margins beside the MIM, since via2 must keep 0.1 um off the MIM itself.
+Every gate is contacted at both ends. The two gate bars of each row run on metal 1 to a via stack into
+the coupling capacitor's bottom plate on each side of the MIM, on metal 3 strips along the plate's
+margins, since via2 must keep 0.1 um off the MIM itself.
 
 The fixed MIMs are 23.87 and 20.38 um square. With that trim the capacitance of each tank node, taken
 from the capacitance-only extraction with the core disabled at tt, is 1994 fF at xp and 1713 fF at
