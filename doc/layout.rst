@@ -39,7 +39,7 @@ Each varactor is ten rows of 48 fingers with n+ tap strips along both sides of e
 metal 2 to a collector at each end of the array (doc/varactor.rst). Both collectors land on a vtune
 bus that runs under both varactors. Under the coupling capacitors the bus is metal 1 alone, because
 metal 2 there would add about 30 fF from each varactor gate to vtune. Between the capacitors it is
-metal 1 and metal 2. A vtune decoupling MIM of about 0.7 pF sits beside each varactor, between it and
+metal 1 and metal 2. A vtune decoupling MIM of about 0.6 pF sits beside each varactor, between it and
 the cell edge.
 
 Every gate is contacted at both ends. The two gate bars of each row run on metal 1 to a via stack into

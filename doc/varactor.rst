@@ -21,7 +21,7 @@ keeps its distance from the MIM. Source and drain strips are joined over the cha
 out to the vss ring.
 
 A vtune decoupling capacitor (two cap_mim_m3_1 of 8.6 by 26 um and 8.6 by 9.8 um on each side, about
-1.4 pF in all) sits between each varactor and the cell edge, because the core puts about 0.2 Vpp of
+1.2 pF in all) sits between each varactor and the cell edge, because the core puts about 0.2 Vpp of
 carrier on vtune and a loop filter off the macro would not hold it down at 2.4 GHz.
 
 The drawing costs fixed capacitance on each gate: Magic extracts 255 fF from vgp to vtune and 141 fF
