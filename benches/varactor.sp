@@ -54,7 +54,7 @@ while $vt le $top
   let good = 0
   foreach name rbpb rbpd rbps rbdb rbsb
     alter @m.xvp.msky130_fd_pr__pfet_01v8[$name] = $rb
-    let good = good + (abs(@m.xvp.msky130_fd_pr__pfet_01v8[$name] / $rb - 1) lt 1e-6)
+    let good = good + (abs(@m.xvp.msky130_fd_pr__pfet_01v8[$name] / $rb - 1) lt 1e-4)
   end
   if good ne 5
     echo varactor: only $&good of the 5 body resistors took their value

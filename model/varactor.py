@@ -217,8 +217,8 @@ def include_text(geometry=Drawn()):
 *   foreach varloss_r rbpb rbpd rbps rbdb rbsb
 *     alter @m.xdut.xvp.msky130_fd_pr__pfet_01v8[$varloss_r] = $&varloss_rbp
 *     alter @m.xdut.xvn.msky130_fd_pr__pfet_01v8[$varloss_r] = $&varloss_rbn
-*     let varloss_good = varloss_good + (abs(@m.xdut.xvp.msky130_fd_pr__pfet_01v8[$varloss_r] / varloss_rbp - 1) lt 1e-6)
-*     let varloss_good = varloss_good + (abs(@m.xdut.xvn.msky130_fd_pr__pfet_01v8[$varloss_r] / varloss_rbn - 1) lt 1e-6)
+*     let varloss_good = varloss_good + (abs(@m.xdut.xvp.msky130_fd_pr__pfet_01v8[$varloss_r] / varloss_rbp - 1) lt 1e-4)
+*     let varloss_good = varloss_good + (abs(@m.xdut.xvn.msky130_fd_pr__pfet_01v8[$varloss_r] / varloss_rbn - 1) lt 1e-4)
 *   end
 *   if varloss_good ne 10
 *     echo varloss: only $&varloss_good of the 10 body resistors took their value

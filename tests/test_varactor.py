@@ -114,3 +114,9 @@ def test_include_weights_give_the_module_figures():
     a = sum(weights[name] * kit[name] for name in ("rp1", "rcp1", "rcn", "rnw"))
     assert Drawn().terms("ss")[0] == pytest.approx(a)
     assert Drawn().terms("ss")[1] == pytest.approx(weights["b1"] * kit["rnw"])
+
+
+def test_read_back_allows_the_digits_that_substitution_keeps():
+    # $&name hands alter six significant digits, so a read back within 1e-6 fails on most values
+    block = varactor.include_text()
+    assert "lt 1e-4)" in block and "lt 1e-6)" not in block
