@@ -12,7 +12,7 @@ Drawing
 -------
 
 The accumulation electrons of a pfet with p+ source and drain reach n+ only beyond the ends of its
-fingers. An n+ tap strip therefore runs along both sides of every row, 0.56 um from the fingers' ends,
+fingers. An n+ tap strip therefore runs along both sides of every row, 0.61 um from the fingers' ends,
 and the eleven strips are strapped through short metal1 pads to metal2 strips that end on a metal2
 collector at each end of the array. Both collectors land on the vtune bus below the varactors, which
 joins the two varactors and the vtune pin. Every gate is contacted at both ends, and the two gate bars
@@ -41,7 +41,7 @@ with n1 = 0.1 V and n2 = 0.28 V. The constant term a holds the poly across the g
 the well contacts and the well path; b1 is the rise in accumulation and c the peak at the c-v step. In
 cap_var_lvt the n+ lies along the gate, so the well current crosses half the gate length plus 0.15 um
 over twice the gate width. In the pfet it runs along the finger's width instead: half the finger width
-plus the 0.56 um gap to the tap, over twice the row's length. The peak term comes from the accumulation
+plus the 0.61 um gap to the tap, over twice the row's length. The peak term comes from the accumulation
 layer under the gate and keeps the kit's 0.15 um in place of the gap. Every value is an estimate.
 
 .. list-table::
@@ -60,7 +60,7 @@ layer under the gate and keeps the kit's 0.15 um in place of the gap. Every valu
      - rcn / 112.5 per row
      - cap_var_lvt form; drawn tap strip of 38.2 um
    * - well path, a
-     - rnw (0.23 + 0.56) / (2 x 37.96) per row
+     - rnw (0.23 + 0.61) / (2 x 37.96) per row
      - cap_var_lvt form; drawn gap and row
    * - accumulation rise, b1
      - 0.6 times the well path
@@ -87,20 +87,20 @@ For the pfet the benches find it on a probe finger: 0.35 V at tt, 0.22 V at ss a
      - R at vtune 0.2 V (ohm)
      - R at the step peak (ohm)
    * - tt, 27 C
-     - 2.1
-     - 6.2
-     - 23.5
+     - 2.2
+     - 6.4
+     - 23.7
    * - ss, -40 C
-     - 2.1
-     - 5.7
-     - 22.4
-   * - ff, 85 C
-     - 1.9
+     - 2.2
      - 5.9
-     - 22.3
+     - 22.5
+   * - ff, 85 C
+     - 2.0
+     - 6.0
+     - 22.5
 
 The first drawing, 48 fingers of w 5 um with the ring as its only tap, gives 82, 340 and 1540 ohm in the
-same form at tt. Fingers of w 1 um in five rows give 5.3, 18 and 76 ohm. Halving the finger width cut the
+same form at tt. Fingers of w 1 um in five rows give 5.5, 19 and 76 ohm. Halving the finger width cut the
 peak threefold at the price of twice as many gate heads.
 
 The form is checked on cap_var_lvt's own geometry (w 5 um, l 0.5 um, tt) against an ngspice ac run at
@@ -176,17 +176,17 @@ make varactor-record writes doc/varactor_record.rst and doc/img/varactor.png.
      - 273
      - 230
    * - Q at vtune 0.2 V
-     - 10.9
-     - 11.8
-     - 11.6
+     - 10.6
+     - 11.5
+     - 11.3
    * - worst Q (vtune)
-     - 4.7 (0.70 V)
+     - 4.6 (0.70 V)
      - 4.6 (0.75 V)
      - 5.2 (0.70 V)
    * - Q at vdd - 0.2 V
-     - 127
-     - 113
-     - 155
+     - 121
+     - 108
+     - 147
    * - cap_var_lvt worst Q
      - 2.9
      - 3.4

@@ -203,7 +203,7 @@ device xctap $mim 0 205 {} w 50 l 50 wmax 60 lmax 60
 label_port tap metal4 -2 226 2 232
 
 # varactors under their coupling capacitors, ten rows of 48 half-micron fingers each, with n+ well taps
-# between the rows so that the well current crosses under 0.56 um of field oxide instead of along a 5 um finger
+# between the rows so that the well current crosses under 0.61 um of field oxide instead of along a 5 um finger
 set var_w 0.5
 set var_rows 10
 set var_height [expr {$var_w + 1.0}]

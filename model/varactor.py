@@ -100,7 +100,7 @@ class Drawn:
     fingers: int = 48
     rows: int = 10
     pitch: float = 0.79
-    gap: float = 0.56
+    gap: float = 0.61
     gate_ends: int = 2
     contacts_per_end: int = 1
     tap_length: float = 38.2

@@ -39,9 +39,9 @@ def test_drawn_varactor_in_depletion_by_hand():
     fingers = 480
     finger = 1.15 * 48.2 * (0.54 / 0.46) / 12 + 145.28 / 2
     taps = 182 / ((38.2 - 0.12 + 0.17) / 0.34) / 10
-    well = 1700 * (0.23 + 0.56) / (2 * (48 * 0.79 + 0.04)) / 10
+    well = 1700 * (0.23 + 0.61) / (2 * (48 * 0.79 + 0.04)) / 10
     expected = (finger / fingers + taps + well) * (1 + (27 - 30) * 3e-3)
-    assert expected == pytest.approx(2.07, abs=0.01)
+    assert expected == pytest.approx(2.19, abs=0.01)
     assert varactor.resistance(-0.6, "tt", 27) == pytest.approx(expected, rel=1e-3)
 
 
