@@ -216,12 +216,17 @@ def cycle_means(time, value, reference):
     return (edges[1:] + edges[:-1]) / 2, np.diff(at_edges) / np.diff(edges)
 
 
-def settle_time(time, value, reference, enable, threshold, band, final_window=100e-9, flatness=1e-3):
+def settle_time(time, value, reference, enable, threshold, band, final_window=100e-9, flatness=1e-3,
+                time_constant=0.8e-6):
     """Enable edge to the last time value leaves +-band around its final value.
 
     value is averaged over whole cycles of reference first. The final value is the mean of the
-    last final_window, which must be flat within flatness, or the run is too short to show where
-    value settles.
+    last final_window, which must be flat within flatness. Flatness is judged against the slowest
+    node's time constant, the varactor bias's 0.6 to 0.8 us: a tail that slow hardly moves within
+    the window, yet still has its slope times time_constant to go, so that remainder, taken from a
+    straight line fitted over the window, must be within flatness too. A value that ends within
+    band of where it stood at the edge never moved, as with a hold that never releases, and is
+    refused rather than read as settled at once.
     """
     t_enable = crossings(time, enable, threshold)
     if len(t_enable) == 0:
@@ -237,10 +242,43 @@ def settle_time(time, value, reference, enable, threshold, band, final_window=10
     drift = np.ptp(means[final_mask])
     if drift > flatness:
         raise NotSettled(f"not settled: {1e3 * drift:.2f} mV over the last {1e9 * final_window:.0f} ns")
+    slope = np.polyfit(middle[final_mask] - time[-1], means[final_mask], 1)[0]
+    remainder = abs(slope) * time_constant
+    if remainder > flatness:
+        raise NotSettled(f"not settled: a tail of {1e3 * remainder:.2f} mV still to go at a time constant "
+                         f"of {1e9 * time_constant:.0f} ns")
+
+    after = np.nonzero(middle >= t_enable)[0]
+    if len(after) == 0:
+        raise MeasureError("no carrier after the edge")
+    start = means[after[0]]
+    if abs(final - start) <= band:
+        raise MeasureError(f"never moved: {1e3 * (final - start):.2f} mV from its start, within the "
+                           f"{1e3 * band:.0f} mV band")
     outside = np.nonzero(np.abs(means - final) > band)[0]
-    if len(outside) == 0:
-        return middle[0] - t_enable
     return middle[outside[-1] + 1] - t_enable
+
+
+def body_peak(time, value, reference, start, final_window=100e-9, flatness=1e-3, time_constant=0.8e-6):
+    """Highest value from start to the end of the run, ripple included.
+
+    The peak is located on the whole-cycle means of value. A peak in the final window is refused,
+    because the run may end before value turns, unless that window is flat by the rule of
+    settle_time, in which case value has reached its final level without overshoot.
+    """
+    middle, means = cycle_means(time, value, reference)
+    after = middle >= start
+    late = middle >= time[-1] - final_window
+    if np.count_nonzero(after & ~late) < 1 or np.count_nonzero(late) < 2:
+        raise MeasureError("no carrier before or over the final window")
+    highest = np.nonzero(after)[0][np.argmax(means[after])]
+    if late[highest]:
+        drift = np.ptp(means[late])
+        remainder = abs(np.polyfit(middle[late] - time[-1], means[late], 1)[0]) * time_constant
+        if max(drift, remainder) > flatness:
+            raise MeasureError(f"peak in the last {1e9 * final_window:.0f} ns of the run, where the value still "
+                               f"moves {1e3 * drift:.2f} mV with a tail of {1e3 * remainder:.2f} mV to go")
+    return peak(time, value, start, time[-1])
 
 
 def ring_ratio(time, value, start, final_window, ripple_window=2e-9, floor=5e-3):
@@ -384,7 +422,8 @@ def settled_body(data, edge):
     start = crossings(t, edge, vdd_now() / 2)
     if len(start) != 1:
         raise MeasureError(f"{len(start)} edges, expected one")
-    return peak(t, body, start[0], t[-1]), settle_time(t, body, diff, edge, vdd_now() / 2, 5e-3)
+    settle = settle_time(t, body, diff, edge, vdd_now() / 2, 5e-3)
+    return body_peak(t, body, diff, start[0]), settle
 
 
 def bench_startup(folder):

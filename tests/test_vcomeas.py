@@ -199,6 +199,82 @@ def test_settle_without_carrier_fails():
         vcomeas.settle_time(time, np.full_like(time, 0.2), np.zeros_like(time), enable(time, 10e-9), 0.9, 5e-3)
 
 
+def tail(time, t_enable, final, size, tau):
+    return np.where(time > t_enable, final - size * np.exp(-(time - t_enable) / tau), final - size)
+
+
+@pytest.mark.parametrize("size", [0.03, -0.03])
+def test_slow_tail_is_not_read_as_settled(size):
+    # flat within 1 mV over the last 100 ns, yet about 6 mV short of its final value at 0.62 us
+    time = np.arange(0, 1.2e-6, 50e-12)
+    body = tail(time, 2e-9, 0.2, size, 620e-9)
+    last = time >= time[-1] - 100e-9
+    assert np.ptp(body[last]) < 1e-3
+    with pytest.raises(vcomeas.NotSettled, match="tail"):
+        vcomeas.settle_time(time, body, carrier(time, 2.44e9), enable(time, 2e-9), 0.9, 5e-3)
+
+
+@pytest.mark.parametrize("size", [0.03, -0.03])
+def test_slow_tail_in_a_run_long_enough_reads_its_true_settling(size):
+    time = np.arange(0, 4e-6, 100e-12)
+    body = tail(time, 2e-9, 0.2, size, 620e-9)
+    measured = vcomeas.settle_time(time, body, carrier(time, 2.44e9), enable(time, 2e-9), 0.9, 5e-3)
+    assert measured == pytest.approx(620e-9 * math.log(0.03 / 0.005), rel=0.01)
+
+
+@pytest.mark.parametrize("level", [0.0, 0.2])
+def test_body_that_never_moved_is_refused(level):
+    # a hold that never releases leaves the body where it was, inside its band from the first cycle
+    time = np.arange(0, 1.2e-6, 50e-12)
+    body = level + 0.003 * (1 - np.exp(-time / 50e-9)) + 0.004 * np.sin(2 * np.pi * 2.44e9 * time)
+    with pytest.raises(MeasureError, match="never moved") as raised:
+        vcomeas.settle_time(time, body, carrier(time, 2.44e9), enable(time, 10e-9), 0.9, 5e-3)
+    assert not isinstance(raised.value, vcomeas.NotSettled)
+
+
+def test_body_that_moved_just_past_its_band_is_read():
+    time = np.arange(0, 1.2e-6, 50e-12)
+    body = tail(time, 10e-9, 0.2, 0.008, 50e-9)
+    measured = vcomeas.settle_time(time, body, carrier(time, 2.44e9), enable(time, 10e-9), 0.9, 5e-3)
+    assert measured == pytest.approx(50e-9 * math.log(0.008 / 0.005), rel=0.03)
+
+
+def bump(time, at, height=0.05, width=20e-9):
+    return height * np.exp(-((time - at) / width) ** 2)
+
+
+@pytest.mark.parametrize("at, refused", [(300e-9, False), (950e-9, True)])
+def test_peak_in_the_last_window_is_refused(at, refused):
+    time = np.arange(0, 1e-6, 50e-12)
+    body = tail(time, 2e-9, 0.2, 0.2, 50e-9) + bump(time, at)
+    reference = carrier(time, 2.44e9)
+    if refused:
+        with pytest.raises(MeasureError, match="peak in the last"):
+            vcomeas.body_peak(time, body, reference, 2e-9)
+    else:
+        assert vcomeas.body_peak(time, body, reference, 2e-9) == pytest.approx(0.25, abs=1e-3)
+
+
+def test_peak_of_a_body_still_rising_at_the_end_is_refused():
+    # 3 mV/us at the end, 0.3 mV across the last window: its peak lies beyond the run
+    time = np.arange(0, 1e-6, 50e-12)
+    body = tail(time, 2e-9, 0.2, 0.2, 50e-9) + 3e3 * np.maximum(time - 700e-9, 0)
+    with pytest.raises(MeasureError, match="peak in the last"):
+        vcomeas.body_peak(time, body, carrier(time, 2.44e9), 2e-9)
+
+
+def test_peak_of_a_flat_body_without_overshoot_is_its_final_value():
+    time = np.arange(0, 1e-6, 50e-12)
+    body = tail(time, 2e-9, 0.2, 0.2, 50e-9) + 0.004 * np.sin(2 * np.pi * 2.44e9 * time)
+    assert vcomeas.body_peak(time, body, carrier(time, 2.44e9), 2e-9) == pytest.approx(0.204, abs=2e-4)
+
+
+def test_peak_without_carrier_fails():
+    time = np.arange(0, 1e-6, 50e-12)
+    with pytest.raises(MeasureError):
+        vcomeas.body_peak(time, np.full_like(time, 0.2), np.zeros_like(time), 2e-9)
+
+
 def test_cycle_average_of_offset_sine():
     value = 0.25 + carrier(TIME, 2.44e9)
     assert vcomeas.cycle_average(TIME, value, carrier(TIME, 2.44e9), 100e-9, 200e-9) == pytest.approx(0.25, abs=1e-3)
@@ -358,17 +434,33 @@ def loop_columns(time, edge_at, tau, final, overshoot=0.0):
             "v(en)": enable(time, edge_at), "v(xdut.body)": final * rise + bump}
 
 
-def test_startup_bench_end_to_end(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("ends", [("low", "high"), ("high", "low")])
+def test_startup_bench_end_to_end(tmp_path, monkeypatch, capsys, ends):
+    # the overshooting end has the highest body of the two runs, whichever end it is
+    overshooting, other = ends
     time = np.arange(0, 1e-6, 5e-12)
-    write_wrdata(tmp_path / "startup_low.dat", loop_columns(time, 2e-9, 80e-9, 0.2, overshoot=0.08))
-    write_wrdata(tmp_path / "startup_high.dat", loop_columns(time, 2e-9, 100e-9, 0.25))
+    write_wrdata(tmp_path / f"startup_{overshooting}.dat", loop_columns(time, 2e-9, 80e-9, 0.2, overshoot=0.08))
+    write_wrdata(tmp_path / f"startup_{other}.dat", loop_columns(time, 2e-9, 100e-9, 0.25))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert vcomeas.main(["vcomeas.py", "startup"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    # the low end's overshoot is the highest body of the two runs
     assert float(figures["body_peak_v"]) == pytest.approx(0.2 * (1 - math.exp(-3)) + 0.08, abs=3e-3)
-    assert float(figures["settle_high_ns"]) == pytest.approx(100 * math.log(0.25 / 0.005), rel=0.02)
+    assert float(figures[f"settle_{other}_ns"]) == pytest.approx(100 * math.log(0.25 / 0.005), rel=0.02)
+
+
+def test_startup_bench_with_a_peak_at_the_end_of_a_run_gives_no_body_peak(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 1e-6, 5e-12)
+    write_wrdata(tmp_path / "startup_low.dat", loop_columns(time, 2e-9, 80e-9, 0.2))
+    columns = loop_columns(time, 2e-9, 100e-9, 0.25)
+    columns["v(xdut.body)"] = columns["v(xdut.body)"] + bump(time, 960e-9, height=0.1)
+    write_wrdata(tmp_path / "startup_high.dat", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    vcomeas.main(["vcomeas.py", "startup"])
+    printed = capsys.readouterr()
+    assert "body_peak_v" not in printed.out
+    assert "vtune_high_ns" in printed.out
 
 
 def test_startup_bench_on_a_loop_still_moving_gives_no_body_peak(tmp_path, monkeypatch, capsys):
@@ -399,6 +491,19 @@ def test_testexit_bench_end_to_end(tmp_path, monkeypatch, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["body_peak_exit_v"]) == pytest.approx(0.2 * (1 - math.exp(-3)) + 0.05, abs=3e-3)
     assert float(figures["settle_exit_ns"]) > 180
+
+
+def test_testexit_bench_with_a_peak_at_the_end_fails(tmp_path, monkeypatch):
+    time = np.arange(0, 1e-6, 5e-12)
+    columns = loop_columns(time, 30e-9, 60e-9, 0.2)
+    columns["v(xdut.xp)"] = 0.9 + carrier(time, 2.44e9) / 2
+    columns["v(xdut.xn)"] = 0.9 - carrier(time, 2.44e9) / 2
+    columns["v(test)"] = 1.8 - columns.pop("v(en)")
+    columns["v(xdut.body)"] = columns["v(xdut.body)"] + bump(time, 940e-9)
+    write_wrdata(tmp_path / "testexit.dat", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert vcomeas.main(["vcomeas.py", "testexit"]) == 1
 
 
 def test_testexit_bench_without_an_exit_fails(tmp_path, monkeypatch):
@@ -436,6 +541,21 @@ def test_imbalance_bench_end_to_end(tmp_path, monkeypatch, capsys):
     assert float(figures["tap_offset_mv"]) == pytest.approx(-1, abs=0.2)
     assert float(figures["body_rest_v"]) == pytest.approx(0.2, abs=1e-3)
     assert float(figures["body_peak_v"]) > 0.2
+
+
+def test_imbalance_bench_with_a_hold_that_never_releases_fails(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 600e-9, 5e-12)
+    write_wrdata(tmp_path / "imbalance_test.dat", tank_columns(time[time < 150e-9], 1.2, 1.0, 0.006))
+    columns = tank_columns(time, 1.0, 1.2, 0.012)
+    columns["v(en)"] = enable(time, 2e-9)
+    columns["v(xdut.body)"] = np.full_like(time, 0.001)
+    write_wrdata(tmp_path / "imbalance.dat", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert vcomeas.main(["vcomeas.py", "imbalance"]) == 1
+    printed = capsys.readouterr()
+    assert "settle_ns" not in printed.out
+    assert "never moved" in printed.err
 
 
 def test_imbalance_bench_without_test_mode_run_fails(tmp_path, monkeypatch):
