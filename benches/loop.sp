@@ -74,7 +74,6 @@ let step = body_hi - body_lo
 let core_gain_osc = (tap_hi_osc - vcore_hi_osc/2 - tap_lo_osc + vcore_lo_osc/2)/step
 let shift_lo = tap_lo_osc - $tap_lo_dc
 let shift_hi = tap_hi_osc - $tap_hi_dc
-echo "core_gain_osc = $&core_gain_osc"
 set body_lo = $&body_lo
 set step = $&step
 set shift_lo = $&shift_lo
@@ -94,8 +93,8 @@ alter vshift dc = $shift
 op
 let body_rest = v(body_loop)
 let tap_shift_osc_mv = 1000*$shift
-echo "tap_shift_osc_mv = $&tap_shift_osc_mv"
-echo "body_rest_v = $&body_rest"
+set tap_shift_print = $&tap_shift_osc_mv
+set body_rest_print = $&body_rest
 
 * clamp at the rest, against the ota's output current
 let rest = v(body_loop)
@@ -119,9 +118,9 @@ alter @rhold[resistance] = 1e15
 let clamp_ua = 1e6*$clamp
 let mirror_ua = 1e6*mirror
 let clamp_rest_pct = 100*$clamp/($clamp + mirror)
-echo "clamp_rest_ua = $&clamp_ua"
-echo "mirror_rest_ua = $&mirror_ua"
-echo "clamp_rest_pct = $&clamp_rest_pct"
+set clamp_ua_print = $&clamp_ua
+set mirror_ua_print = $&mirror_ua
+set clamp_pct_print = $&clamp_rest_pct
 
 * loop gain, atb loaded
 ac dec 20 100 1g
@@ -129,7 +128,6 @@ set voltage_run = $curplot
 let tv = -v(body_loop)/v(body_core)
 let gain = (v(tap) - v(vcore)/2)/v(body_core)
 let core_gain_dc = real(gain[0])
-echo "core_gain_dc = $&core_gain_dc"
 set gain_dc = $&core_gain_dc
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
@@ -175,9 +173,21 @@ set wr_singlescale
 set wr_vecnames
 wrdata loopgain.dat mag_loaded ph_loaded mag_open ph_open
 
+* no figure of an operating point with positive loop feedback, because it is not where the loop rests
 let dc_gain_db = mag_loaded[0]
 let sign_loaded = real({$loaded_run}.t_loaded[0])
 let sign_open = real(t_open[0])
+if sign_loaded <= 0 | sign_open <= 0
+  echo "loop feedback is positive at dc: loop gain $&sign_loaded loaded, $&sign_open open"
+  quit
+end
+echo "core_gain_osc = $gain_osc"
+echo "tap_shift_osc_mv = $tap_shift_print"
+echo "body_rest_v = $body_rest_print"
+echo "clamp_rest_ua = $clamp_ua_print"
+echo "mirror_rest_ua = $mirror_ua_print"
+echo "clamp_rest_pct = $clamp_pct_print"
+echo "core_gain_dc = $gain_dc"
 echo "dc_gain_db = $&dc_gain_db"
 let pm = vector(2)*0
 let fu = vector(2)*0
@@ -205,8 +215,7 @@ while j < 2
   let j = j + 1
 end
 
-* a loop with positive feedback at dc has no valid crossing
-if found[0] & found[1] & sign_loaded > 0 & sign_open > 0
+if found[0] & found[1]
   let pm_loaded = pm[0]
   let pm_open = pm[1]
   let pm_low = min(pm_loaded, pm_open)
