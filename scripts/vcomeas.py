@@ -217,7 +217,7 @@ def cycle_means(time, value, reference):
 
 
 def settle_time(time, value, reference, enable, threshold, band, final_window=100e-9, flatness=1e-3,
-                time_constant=0.8e-6):
+                time_constant=0.8e-6, least_move=None):
     """Enable edge to the last time value leaves +-band around its final value.
 
     value is averaged over whole cycles of reference first. The final value is the mean of the
@@ -225,8 +225,8 @@ def settle_time(time, value, reference, enable, threshold, band, final_window=10
     node's time constant, the varactor bias's 0.6 to 0.8 us: a tail that slow hardly moves within
     the window, yet still has its slope times time_constant to go, so that remainder, taken from a
     straight line fitted over the window, must be within flatness too. A value that ends within
-    band of where it stood at the edge never moved, as with a hold that never releases, and is
-    refused rather than read as settled at once.
+    least_move (band unless given) of where it stood at the edge never moved, as with a hold that
+    never releases, and is refused rather than read as settled at once.
     """
     t_enable = crossings(time, enable, threshold)
     if len(t_enable) == 0:
@@ -252,9 +252,10 @@ def settle_time(time, value, reference, enable, threshold, band, final_window=10
     if len(after) == 0:
         raise MeasureError("no carrier after the edge")
     start = means[after[0]]
-    if abs(final - start) <= band:
-        raise MeasureError(f"never moved: {1e3 * (final - start):.2f} mV from its start, within the "
-                           f"{1e3 * band:.0f} mV band")
+    least_move = band if least_move is None else least_move
+    if abs(final - start) <= least_move:
+        raise MeasureError(f"never moved: {1e3 * (final - start):.2f} mV from its start, within "
+                           f"{1e3 * least_move:.0f} mV")
     outside = np.nonzero(np.abs(means - final) > band)[0]
     return middle[outside[-1] + 1] - t_enable
 
@@ -422,7 +423,9 @@ def settled_body(data, edge):
     start = crossings(t, edge, vdd_now() / 2)
     if len(start) != 1:
         raise MeasureError(f"{len(start)} edges, expected one")
-    settle = settle_time(t, body, diff, edge, vdd_now() / 2, 5e-3)
+    # a body held at vss still rises by the ota's current through the hold, about 10 mV, so it counts as
+    # released only past twice the test-mode body limit
+    settle = settle_time(t, body, diff, edge, vdd_now() / 2, 5e-3, least_move=0.02)
     return body_peak(t, body, diff, start[0]), settle
 
 

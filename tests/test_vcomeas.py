@@ -543,12 +543,14 @@ def test_imbalance_bench_end_to_end(tmp_path, monkeypatch, capsys):
     assert float(figures["body_peak_v"]) > 0.2
 
 
-def test_imbalance_bench_with_a_hold_that_never_releases_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("held", [0.001, 0.0097, 0.018])
+def test_imbalance_bench_with_a_hold_that_never_releases_fails(tmp_path, monkeypatch, capsys, held):
+    # the ota's current through a hold that stays on lifts the body by about 10 mV at tt
     time = np.arange(0, 600e-9, 5e-12)
     write_wrdata(tmp_path / "imbalance_test.dat", tank_columns(time[time < 150e-9], 1.2, 1.0, 0.006))
     columns = tank_columns(time, 1.0, 1.2, 0.012)
     columns["v(en)"] = enable(time, 2e-9)
-    columns["v(xdut.body)"] = np.full_like(time, 0.001)
+    columns["v(xdut.body)"] = tail(time, 100e-9, held, held, 20e-9)
     write_wrdata(tmp_path / "imbalance.dat", columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
@@ -556,6 +558,21 @@ def test_imbalance_bench_with_a_hold_that_never_releases_fails(tmp_path, monkeyp
     printed = capsys.readouterr()
     assert "settle_ns" not in printed.out
     assert "never moved" in printed.err
+
+
+def test_imbalance_bench_reads_a_body_resting_low_in_its_window(tmp_path, monkeypatch, capsys):
+    # the ss corner rests near 0.05 V, which is a released loop
+    time = np.arange(0, 600e-9, 5e-12)
+    write_wrdata(tmp_path / "imbalance_test.dat", tank_columns(time[time < 150e-9], 1.2, 1.0, 0.006))
+    columns = tank_columns(time, 1.0, 1.2, -0.012)
+    columns["v(en)"] = enable(time, 2e-9)
+    columns["v(xdut.body)"] = tail(time, 100e-9, 0.05, 0.05, 20e-9)
+    write_wrdata(tmp_path / "imbalance.dat", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert vcomeas.main(["vcomeas.py", "imbalance"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["settle_ns"]) == pytest.approx(98 + 20 * math.log(0.05 / 0.005), abs=2)
 
 
 def test_imbalance_bench_without_test_mode_run_fails(tmp_path, monkeypatch):
