@@ -14,6 +14,8 @@ import sys
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 KNOWN = ("w", "l", "ad", "as", "pd", "ps", "nf")
 MODEL = re.compile(r"sky130_fd_pr__\w*fet\w*")
+# the kit's Magic device generators draw a contacted end diffusion of 0.29 um (pfet) or 0.31 um (nfet) beyond a gate
+REACH = 0.31
 
 
 class NetlistError(Exception):
@@ -71,6 +73,72 @@ def parse_mos(line):
     return fields[0], fields[1:5], fields[5], params
 
 
+def within_reach(area, perimeter, width):
+    """Whether one finger of the given width can draw a junction this large."""
+    return area <= width * REACH * (1 + 1e-9) and perimeter <= 2 * (width + REACH) * (1 + 1e-9)
+
+
+def drawn_junctions(lines):
+    """Lines with the tap area that Magic lays on one terminal of a tapped net taken off again.
+
+    Magic's sky130 tech puts taps and source and drain diffusion in one resistance class, so a
+    flattened extraction gives the first MOS terminal on a tapped net (vss with the substrate ring,
+    an n-well tied to a source) the taps' whole area and perimeter. That terminal takes instead one
+    finger's drawn geometry, from a sibling finger whose other terminal has the same size on the
+    same net. A junction larger than one finger draws that no sibling accounts for is left for
+    junction() to refuse.
+    """
+    lines = list(lines)
+    devices = []
+    for index, line in enumerate(lines):
+        if line.lower().startswith(".ends"):
+            for index_at, device in devices:
+                replaced = tap_free(device, devices)
+                if replaced:
+                    lines[index_at] = with_sizes(lines[index_at], replaced)
+            devices = []
+            continue
+        device = parse_mos(line)
+        if device is not None:
+            devices.append((index, device))
+    return lines
+
+
+def tap_free(device, devices):
+    """Sizes that replace a terminal beyond one finger's reach, or None."""
+    name, (drain, gate, source, body), model, params = device
+    width = params["w"]
+    terminals = {"d": (drain, params.get("ad", 0.0), params.get("pd", 0.0)),
+                 "s": (source, params.get("as", 0.0), params.get("ps", 0.0))}
+    over = [side for side, (net, area, perimeter) in terminals.items() if not within_reach(area, perimeter, width)]
+    if len(over) != 1:
+        return None
+    side = over[0]
+    other = terminals["s" if side == "d" else "d"]
+    for _, (sibling, (s_drain, s_gate, s_source, s_body), s_model, s_params) in devices:
+        if sibling == name or (s_gate, s_body, s_model) != (gate, body, model):
+            continue
+        if sorted((s_drain, s_source)) != sorted((drain, source)):
+            continue
+        if abs(s_params["w"] - width) > 1e-9 * width or abs(s_params["l"] - params["l"]) > 1e-9 * params["l"]:
+            continue
+        pair = {"d": (s_drain, s_params.get("ad", 0.0), s_params.get("pd", 0.0)),
+                "s": (s_source, s_params.get("as", 0.0), s_params.get("ps", 0.0))}
+        for match, rest in (("d", "s"), ("s", "d")):
+            if pair[match] == other and pair[rest][0] == terminals[side][0] and within_reach(*pair[rest][1:], width):
+                return {f"a{side}": pair[rest][1], f"p{side}": pair[rest][2]}
+    return None
+
+
+def with_sizes(line, sizes):
+    fields = line.split()
+    for position, field in enumerate(fields):
+        key = field.partition("=")[0].lower()
+        if key in sizes:
+            fields[position] = f"{key}={sizes[key]:.10g}"
+    return " ".join(fields) + "\n"
+
+
 def junction(name, area, perimeter, width):
     """Class of one terminal's junction, as the kit's models treat it.
 
@@ -79,6 +147,9 @@ def junction(name, area, perimeter, width):
     the diodes' high-current knee, so fingers are averaged only with fingers whose terminals are in
     the same classes.
     """
+    if not within_reach(area, perimeter, width):
+        raise NetlistError(f"{name}: a junction of {area:g} um2 and {perimeter:g} um, more than one finger "
+                           f"of width {width:g} draws")
     if area == 0.0 and perimeter == 0.0:
         return "bare"
     if perimeter >= width * (1.0 - 1e-9):
@@ -89,7 +160,7 @@ def junction(name, area, perimeter, width):
 def merge(lines):
     out = []
     groups = {}
-    for line in logical_lines(lines):
+    for line in drawn_junctions(logical_lines(lines)):
         device = parse_mos(line)
         if device is None:
             if line.lower().startswith(".ends"):

@@ -11,7 +11,7 @@ NETLIST = """* core, extracted
 .subckt core vdd vss xp xn vt
 X0 xp xn vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.35
 X1 vdd xn xp vdd sky130_fd_pr__pfet_01v8_lvt ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.35
-X2 xp xn vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1.2k pd=1.5k as=0.58 ps=4.29 w=4 l=0.35
+X2 xp xn vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1.16 pd=8.58 as=0.58 ps=4.29 w=4 l=0.35
 X3 xn xp vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.5 pd=3.9 as=0.5 ps=3.9 w=3.55 l=0.15
 X4 xn xp vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.5 pd=3.9 as=0.5 ps=3.9 w=2 l=0.15
 X5 xp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -48,8 +48,8 @@ def test_fingers_keep_their_width_with_the_count_as_m_and_mult():
 def test_areas_follow_each_fingers_orientation_per_finger():
     # X1 is turned round, so its source area lies on xp and its drain area on vdd
     nets, params = merged_devices(NETLIST)["X0"]
-    assert params["ad"] == pytest.approx((0.58 + 0.58 + 1200) / 3)
-    assert params["pd"] == pytest.approx((4.29 + 4.29 + 1500) / 3)
+    assert params["ad"] == pytest.approx((0.58 + 0.58 + 1.16) / 3)
+    assert params["pd"] == pytest.approx((4.29 + 4.29 + 8.58) / 3)
     assert params["as"] == pytest.approx((0.58 + 0.58 + 0.58) / 3)
     assert params["ps"] == pytest.approx((4.29 + 4.29 + 4.29) / 3)
 
@@ -57,12 +57,12 @@ def test_areas_follow_each_fingers_orientation_per_finger():
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_orientation_is_read_in_either_order(order):
     lines = ["X7 xn xp vss body sky130_fd_pr__nfet_01v8_lvt ad=0.6 pd=3.9 as=1.1 ps=7.7 w=3.55 l=0.15",
-             "X9 vss xp xn body sky130_fd_pr__nfet_01v8_lvt ad=2.2 pd=9.9 as=0.4 ps=3.6 w=3.55 l=0.15"]
+             "X9 vss xp xn body sky130_fd_pr__nfet_01v8_lvt ad=1.0 pd=7.5 as=0.4 ps=3.6 w=3.55 l=0.15"]
     devices = merged_devices(fingers(*(lines[index] for index in order)))
     assert len(devices) == 1
     (nets, params), = devices.values()
     on_xn = (0.6 + 0.4) / 2, (3.9 + 3.6) / 2
-    on_vss = (1.1 + 2.2) / 2, (7.7 + 9.9) / 2
+    on_vss = (1.1 + 1.0) / 2, (7.7 + 7.5) / 2
     if nets[0] == "xn":
         assert nets == ["xn", "xp", "vss", "body"]
         assert (params["ad"], params["pd"], params["as"], params["ps"]) == pytest.approx((*on_xn, *on_vss))
@@ -85,18 +85,63 @@ def test_fingers_of_another_width_stay_apart_and_other_lines_are_kept():
 
 def test_bare_junctions_are_merged_apart_from_full_ones():
     # a finger whose shared diffusion was given to another has no area and no perimeter there
-    lines = ["X0 vss vg vss vt sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=234.9 ps=1271.96 w=5 l=0.5",
+    lines = ["X0 vss vg vss vt sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=1.45 ps=10.58 w=5 l=0.5",
              "X1 vss vg vss vt sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0 ps=0 w=5 l=0.5",
              "X2 vss vg vss vt sky130_fd_pr__pfet_01v8 ad=0 pd=0 as=1.45 ps=10.58 w=5 l=0.5"]
     devices = merged_devices(fingers(*lines))
     assert sorted(devices) == ["X0", "X1"]
     nets, full = devices["X0"]
     assert full["m"] == 1
-    assert (full["ad"], full["pd"], full["as"], full["ps"]) == pytest.approx((234.9, 1271.96, 0.725, 5.29))
+    assert (full["ad"], full["pd"], full["as"], full["ps"]) == pytest.approx((1.45, 10.58, 0.725, 5.29))
     nets, bare = devices["X1"]
     assert nets == ["vss", "vg", "vss", "vt"]
     assert bare["m"] == 2 and bare["mult"] == 2
     assert (bare["ad"], bare["pd"], bare["as"], bare["ps"]) == pytest.approx(((0.725 + 1.45) / 2, (5.29 + 10.58) / 2, 0, 0))
+
+
+VARACTOR = ["X0 vss vgp vss vtune sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=988.06702 ps=2.85538k w=5 l=0.5",
+            "X1 vss vgp vss vtune sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0 ps=0 w=5 l=0.5",
+            "X2 vss vgp vss vtune sky130_fd_pr__pfet_01v8 ad=0 pd=0 as=0.725 ps=5.29 w=5 l=0.5",
+            "X3 b1p bank1 vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15"]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_tap_area_on_one_finger_gives_way_to_the_fingers_own_geometry(order):
+    # Magic lays the whole vss ring (988 um2) on one varactor finger; each finger draws 0.725 um2 there
+    devices = merged_devices(fingers(*(VARACTOR[index] for index in order)))
+    varactor = [params for nets, params in devices.values() if nets[1] == "vgp"]
+    assert len(varactor) == 1
+    params = varactor[0]
+    assert params["m"] == 3 and params["mult"] == 3
+    assert (params["ad"], params["pd"], params["as"], params["ps"]) == pytest.approx((0.725, 5.29, 0, 0))
+
+
+@pytest.mark.parametrize("side", ["as=988.06702 ps=2.85538k", "as=1.6 ps=10.58", "as=1.45 ps=10.7"])
+def test_junction_beyond_one_finger_without_a_sibling_fails(side):
+    # a 5 um finger draws at most 1.55 um2 and 10.62 um of one junction
+    line = f"X0 vss vgp vss vtune sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 {side} w=5 l=0.5"
+    with pytest.raises(NetlistError, match="more than one finger"):
+        mergefingers.merge(fingers(line).splitlines(keepends=True))
+
+
+def test_junction_at_one_fingers_reach_is_kept():
+    devices = merged_devices(fingers("X0 a b c d sky130_fd_pr__nfet_01v8 ad=1.55 pd=10.62 as=0.825 ps=5.33 w=5 l=0.15"))
+    assert devices["X0"][1]["ad"] == pytest.approx(1.55)
+
+
+def test_tap_area_with_no_matching_sibling_fails():
+    # the sibling's other junction differs, so no finger shows what the large one drew
+    lines = ["X0 vss vgp vss vtune sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=988.06702 ps=2.85538k w=5 l=0.5",
+             "X1 vss vgp vss vtune sky130_fd_pr__pfet_01v8 ad=1.45 pd=10.58 as=0 ps=0 w=5 l=0.5"]
+    with pytest.raises(NetlistError, match="more than one finger"):
+        mergefingers.merge(fingers(*lines).splitlines(keepends=True))
+
+
+def test_both_junctions_beyond_reach_fail():
+    lines = ["X0 vss vgp vss vtune sky130_fd_pr__pfet_01v8 ad=20 pd=50 as=988.06702 ps=2.85538k w=5 l=0.5",
+             "X1 vss vgp vss vtune sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0 ps=0 w=5 l=0.5"]
+    with pytest.raises(NetlistError):
+        mergefingers.merge(fingers(*lines).splitlines(keepends=True))
 
 
 def test_each_subcircuit_is_merged_on_its_own():
