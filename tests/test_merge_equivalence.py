@@ -16,10 +16,10 @@ CORE = """vco_core, merged against unmerged extraction: enabled DC point, then a
 vsup vdd 0 {vdd}
 vvss vss 0 0
 venb en_b 0 0
-vb0 bank0 0 {vdd}
-vb1 bank1 0 {vdd}
-vb0b bank0_b 0 0
-vb1b bank1_b 0 0
+vb0 bank0 0 {bank_on}
+vb1 bank1 0 {bank_on}
+vb0b bank0_b 0 {bank_off}
+vb1b bank1_b 0 {bank_off}
 vtune vtune 0 0.9
 vbody body 0 0.2
 ikick xp xn pulse(0 200u 0 20p 20p 80p)
@@ -69,6 +69,8 @@ wrdata wave.dat v(body) v(tap) v(xdut.dm)
 
 MOS = re.compile(r"sky130_fd_pr__\w*fet\w*")
 RELATIVE = 0.005
+# the loop regulates the tap to within a millivolt of half of vcore, so the merge must hold it far closer
+TAP_OFFSET = 1e-4
 FLOOR = {"current": 1e-15, "voltage": 1e-6}
 WAVE_RELATIVE = 0.001
 
@@ -82,6 +84,26 @@ def mos_lines(path):
             if len(fields) > 5 and fields[0].lower().startswith("x") and MOS.fullmatch(fields[5]):
                 devices.append((fields[0].lower(), *fields[1:6]))
     return devices
+
+
+def finger_counts(path):
+    """Fingers of each set of parallel devices, as m and as the kit's mult, which sets the mismatch."""
+    counts = collections.defaultdict(lambda: [0, 0])
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) > 5 and fields[0].lower().startswith("x") and MOS.fullmatch(fields[5]):
+                params = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
+                key = (*sorted((fields[1], fields[3])), fields[2], fields[4], fields[5])
+                counts[key][0] += int(float(params.get("m", "1")))
+                counts[key][1] += int(float(params.get("mult", "1")))
+    return {key: tuple(value) for key, value in counts.items()}
+
+
+def tap_offset(point):
+    if "tap" not in point or "vcore" not in point:
+        pytest.fail("no tap or vcore in the operating point")
+    return point["tap"] - point["vcore"] / 2
 
 
 def device_prints(devices):
@@ -160,11 +182,25 @@ def extraction(cell):
     return path
 
 
+def drawn(path, folder):
+    """The extraction with each finger on its own line and Magic's tap area taken off, as the merge does."""
+    with open(path) as handle:
+        lines = mergefingers.drawn_junctions(mergefingers.logical_lines(handle.readlines()))
+    target = os.path.join(folder, os.path.basename(path))
+    with open(target, "w") as handle:
+        handle.writelines(lines)
+    return target
+
+
 def check_equivalence(cell, deck, waves, tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    unmerged = extraction(cell)
+    extracted = extraction(cell)
+    unmerged = drawn(extracted, str(tmp_path))
     merged = str(tmp_path / f"{cell}.merged.spice")
-    assert mergefingers.main(["mergefingers.py", unmerged, merged]) == 0
+    assert mergefingers.main(["mergefingers.py", extracted, merged]) == 0
+    fingers = finger_counts(unmerged)
+    assert fingers and all(count == (count[0], count[0]) for count in fingers.values())
+    assert finger_counts(merged) == fingers
 
     point, currents, wave = simulate(deck, cell, unmerged, str(tmp_path / "unmerged"))
     merged_point, merged_currents, merged_wave = simulate(deck, cell, merged, str(tmp_path / "merged"))
@@ -176,10 +212,15 @@ def check_equivalence(cell, deck, waves, tmp_path, monkeypatch):
     assert differences(port_currents, merged_port_currents, "current") == []
     assert differences(currents, merged_currents, "current") == []
     assert wave_differences(wave, merged_wave, waves) == []
+    return point, merged_point
 
 
-def test_vco_core_merged_holds_dc_point_and_start_up(tmp_path, monkeypatch):
-    check_equivalence("vco_core", CORE, ("xp", "xn"), tmp_path, monkeypatch)
+@pytest.mark.parametrize("banks", ["on", "off"])
+def test_vco_core_merged_holds_dc_point_and_start_up(tmp_path, monkeypatch, banks):
+    levels = {"on": ("{vdd}", "0"), "off": ("0", "{vdd}")}[banks]
+    deck = CORE.replace("{bank_on}", levels[0]).replace("{bank_off}", levels[1])
+    point, merged_point = check_equivalence("vco_core", deck, ("xp", "xn"), tmp_path, monkeypatch)
+    assert abs(tap_offset(point) - tap_offset(merged_point)) <= TAP_OFFSET
 
 
 def test_sdc_loop_merged_holds_dc_point_and_tap_step(tmp_path, monkeypatch):
