@@ -91,13 +91,12 @@ Every pin reaches the cell's edge.
 Current per cut
 ---------------
 
-The kit states no electromigration limits. The estimated metal limits published by the open PDK's
-maintainers are 0.65 mA/um for metal 1 and 2, 1.5 mA/um for metal 3 and 4 and 2.3 mA/um for metal 5.
-This record takes, as an estimate, that one cut carries what a strip of the metal below it as wide
-as the cut pitch carries, so that one row of cuts across a wire matches the wire. Local interconnect
-has no published figure and mcon is counted against metal 1. The resistance per cut is the
-``contact`` value of the kit's Magic technology file, in its nominal style and in its high-resistance
-style (hrhc).
+The current per cut is the kit's own, from its technology LEF
+($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef, DCCURRENTDENSITY of
+each cut layer), an average current at a junction temperature of 90 C. The kit gives a cut no RMS
+figure, so the stacks of the tank's AC paths are held to the same average. The resistance per cut is
+the ``contact`` value of the kit's Magic technology file, in its nominal style and in its
+high-resistance style (hrhc).
 
 .. list-table::
    :header-rows: 1
@@ -106,37 +105,37 @@ style (hrhc).
      - between
      - size (um)
      - pitch (um)
-     - current per cut, estimate (mA)
+     - current per cut, kit (mA)
      - resistance per cut, nominal / high (ohm)
    * - mcon
      - local interconnect and metal 1
      - 0.17
      - 0.36
-     - 0.23
+     - 0.36
      - 9.3 / 23
    * - via1
      - metal 1 and 2
      - 0.15
      - 0.32
-     - 0.21
+     - 0.29
      - 4.5 / 15
    * - via2
      - metal 2 and 3
      - 0.2
      - 0.4
-     - 0.26
+     - 0.48
      - 3.41 / 8
    * - via3
      - metal 3 and 4
      - 0.2
      - 0.4
-     - 0.60
+     - 0.48
      - 3.41 / 8
    * - via4
      - metal 4 and 5
      - 0.8
      - 1.6
-     - 2.4
+     - 2.49
      - 0.38 / 0.89
 
 Current-carrying stacks
@@ -238,13 +237,18 @@ one.
      - 5.18 RMS
      - 0.013
 
-At ff every stack has more cuts on each level than its current needs at the estimate above: the
-stacks of the core's DC path 1.67 times at least (the via2 of mn's drain and source), the bank nodes
-1.14 times and the varactor gates just the count that their AC current needs. The straps are sized on the same limits: the vdd bus (metal 5, 3.1 um) carries 7.1 mA,
-mp's drain strap (metal 4, 4 um) 6.0 mA, mn's drain strap (metal 4, 3.2 um) 4.8 mA, the vss bridge
-(metal 3, 6.3 um) 9.5 mA, the vcore spine (metal 5, 6 um) 13.8 mA and each trunk (metal 4 and 5,
-10 um) 38 mA. The vtune bus is metal 1 alone, 7.4 um, under the coupling capacitors, which is 4.8 mA
-at the estimate against the varactors' 5.2 mA RMS at ff at its inner ends. That current is AC.
+At ff every stack has more cuts on each level than its current needs at the kit's current per cut,
+so no stack has too few: the stacks of the core's DC path 2.5 times at least (the via1 of mn's drain
+comb), the bank nodes 2.2 times and the varactor gates 1.85 times.
+
+The straps are sized on the estimated metal limits published by the open PDK's maintainers, 0.65
+mA/um for metal 1 and 2, 1.5 mA/um for metal 3 and 4 and 2.3 mA/um for metal 5, which lie under the
+technology LEF's averages (2.8, 6.8 and 10.17 mA/um at 90 C). At those estimates the vdd bus (metal
+5, 3.1 um) carries 7.1 mA, mp's drain strap (metal 4, 4 um) 6.0 mA, mn's drain strap (metal 4, 3.2
+um) 4.8 mA, the vss bridge (metal 3, 6.3 um) 9.5 mA, the vcore spine (metal 5, 6 um) 13.8 mA and each
+trunk (metal 4 and 5, 10 um) 38 mA. The vtune bus is metal 1 alone, 7.4 um, under the coupling
+capacitors, which is 4.8 mA at the estimate against the varactors' 5.2 mA RMS at ff at its inner
+ends. That current is AC.
 
 Inside the kit's devices the current runs through the generator's own diffusion contacts and local
 interconnect, and the gates through polysilicon, which this count leaves out. Of the resistance that
@@ -265,9 +269,10 @@ Substrate ring
 
 A p+ ring 1 um wide lies under the whole vss ring of vco_core, contacted up to metal 3 in 2 um
 groups every 10 um, with no via2 under the centre tap capacitor. Magic counts the ring's diffusion
-into the source area of the first varactor, which is on vss (as = 988 um2 against 35 um2 of its
-own). That adds junction capacitance between vss and vtune in the extracted netlist, which the
-benches drive through at most 1 kohm.
+into the source area of the first varactor, which is on vss (as = 988 um2, ps = 2855 um, about 0.7
+pF of false junction from vss to vtune). The finger merge gives that terminal the size that its
+sibling fingers have there, so the merged netlist that the benches simulate carries one finger's
+drawn junction on every finger, and it refuses any other junction larger than one finger draws.
 
 sdc_loop
 --------
