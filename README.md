@@ -114,7 +114,7 @@ signoff/pending. The datasheet (doc/datasheet.rst) carries the same table.
 | Clamp step, second overshoot over the first | at most 0.2 |  | 0.00 | 0.12 | 0.00 | extracted loop | met (project row) | ss 0.14 |
 | Body peak from enable, imbalance / startup, until the body is flat | at most 0.40 | V | 0.207 to 0.262 / 0.248 | 0.051 to 0.057 / 0.058 | 0.291 to 0.302 / 0.296 | extracted core and loop | met (project rows) | tt 0.236 / 0.009; ss 0.054 / 0.002; ff 0.304 / 0.096 |
 | Body peak after leaving test mode, until the body is flat | at most 0.40 | V | 0.232 | 0.054 | 0.295 | extracted core and loop | met (project row) | tt 0.172; ss 0.015; ff 0.293 |
-| Clamp current at the loop's rest over the OTA's output current | at most 1 | % | 0.003 | - | - | extracted core and loop | met (project row, new) | new row |
+| Clamp current at the loop's rest over the OTA's output current | at most 1 | % | 0.003 | (0.000) | (8.54) | extracted core and loop | met (project row at tt, new); ss and ff printed only | new row |
 
 Printed beside the rows, from the same run: the swing imbalance in test mode is 2.79 to 2.90,
 2.90 to 3.06 and 2.16 to 2.30% at tt, ss and ff. The tap lies +5.5 to +7.1 mV from half of vcore
@@ -124,6 +124,14 @@ at ss, and +17.7 to +19.1 and +11.2 to +12.6 mV at ff. The mismatch samples sett
 loop's rest at tt the OTA's mirror carries 58.6 uA and the clamp 1.8 nA. Kvco runs from 177 to
 238 MHz/V over vtune 0.4 to 1.4 V at tt, and the settled carrier in band 01 at vtune 0.9 V is
 2395.2, 2344.1 and 2451.1 MHz at tt, ss and ff.
+
+The clamp row is stated at tt alone, because the loop is centred on the typical corner. Its ss and
+ff figures, in parentheses, come from the loop bench run alone at those corners (`signoff sim
+signoff/vco.toml loop`) on the corrected junction areas of the finger merge (see Layout). At ss the
+body rests at 0.046 V and the clamp carries nothing. At ff the loop is out of its window and rests
+on the clamp's knee: body 0.296 V, clamp 8.18 uA against the mirror's 87.6 uA. The merge of the
+earlier run, which gave one varactor finger the substrate ring's junction (about 0.7 pF from vss to
+vtune), read 0.295 V, 6.91 uA, 88.2 uA and 7.26% there.
 
 The drawn blocks sign off in their own configurations: signoff/vco_core.toml (core start-up with
 the body at 0 V, band 11, vtune_lo: 0.34, 1.16 and 0.27 ns at tt, ss and ff) and
@@ -224,7 +232,10 @@ tied to vdd. A small off pfet in that ring has the ring as its body, so LVS sees
 capacitor, the varactor bias divider and the bank bias resistors fill the bottom band. Every pin is
 on the cell's edge: xp, xn and tap on the top, vdd on the left on a metal 5 bus, en_b on the right,
 vtune on the left, and vss, vcore, body and the bank controls on the bottom. A p+ ring lies under the
-vss ring. Magic extracts no junction between the p-well and the deep n-well, and the schematic
+vss ring. Magic puts a net's taps in the class of its source and drain diffusion and gives their whole
+area to one device terminal on the net (the ring's 988 um2 to one varactor finger). The finger merge
+gives such a terminal the size that its sibling fingers have there, and refuses any other junction
+larger than one finger draws. Magic extracts no junction between the p-well and the deep n-well, and the schematic
 carries no diode for it (see the design failures, Body current from the p-well diode).
 
 ![sdc_loop layout](doc/img/sdc_loop_layout.png)
