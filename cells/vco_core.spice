@@ -5,8 +5,8 @@ xcvc vcore vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50    $ 5 pF keeps the core's r
 xmdw vss vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ off, in the n-well ring around mn's deep n-well, so lvs sees the ring's tie to vdd; leaks 4 pA at ff, 85 C
 
 * cross-coupled pair
-xmp xp xn vcore vcore sky130_fd_pr__pfet_01v8_lvt w=132 l=0.35 nf=33 ad=19.1 as=19.1 pd=138 ps=138    $ lvt at 0.35 um tracks mn over temperature best in tapsweep; width for start-up at ss, cold, vtune 0.2 V
-xmn xn xp vss body sky130_fd_pr__nfet_01v8_lvt w=28.4 l=0.15 nf=8 ad=4.1 as=4.1 pd=32.5 ps=32.5    $ oscillating tap on half of vcore with the body at 0.21 V, tt, 27 C
+xmp xp xn vcore vcore sky130_fd_pr__pfet_01v8_lvt w=164 l=0.35 nf=41 ad=23.7 as=23.7 pd=171.5 ps=171.5    $ lvt at 0.35 um tracks mn over temperature best in tapsweep; width for start-up at ss, cold, vtune 0.2 V
+xmn xn xp vss body sky130_fd_pr__nfet_01v8_lvt w=35.5 l=0.15 nf=10 ad=5.1 as=5.1 pd=40.6 ps=40.6    $ oscillating tap on half of vcore with the body at 0.21 V, tt, 27 C
 xctap tap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * varactors
@@ -45,6 +45,6 @@ xrm1t bank1_b mid1 vss sky130_fd_pr__res_high_po w=0.35 l=130
 xrm1b mid1 vss vss sky130_fd_pr__res_high_po w=0.35 l=80
 
 * fixed tank capacitance
-xcfp xp vss sky130_fd_pr__cap_mim_m3_1 w=23.87 l=23.87
-xcfn xn vss sky130_fd_pr__cap_mim_m3_1 w=20.38 l=20.38
+xcfp xp vss sky130_fd_pr__cap_mim_m3_1 w=23.29 l=23.29
+xcfn xn vss sky130_fd_pr__cap_mim_m3_1 w=19.69 l=19.69
 .ends

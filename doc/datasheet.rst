@@ -10,7 +10,7 @@ Design
 ------
 
 Core
-   One pfet_01v8_lvt (MP, 132 um by 0.35 um) and one nfet_01v8_lvt (MN, 28.4 um by 0.15 um) are
+   One pfet_01v8_lvt (MP, 164 um by 0.35 um) and one nfet_01v8_lvt (MN, 35.5 um by 0.15 um) are
    cross-coupled across a center-tapped inductor of 4 nH and Q 10. MP's source sits on vcore, the
    output of a PMOS enable header, and MN's source on vss, so both devices carry the same 2.84 mA
    at tt (``make osctap``, vtune 0.9 V, body 0.2 V) and the core draws its current once. MN sits in a deep n-well and its p-well is the body pin.

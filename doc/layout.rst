@@ -15,8 +15,9 @@ crosses the xp trunk where the trunk's metal 5 is broken, and drops through arra
 metal 3 onto the enable header's source bar. The header's drain bar and mp's source bar face each
 other across a metal 3 plate. The same plate drops vcore through an array onto a metal 5 spine, 6 um
 wide, which runs down the centre to the vcore decoupling capacitor and on to the vcore pin on the
-bottom edge. mp's drain reaches the xp trunk on a metal 4 strap 4 um wide, and mn's drain reaches
-the xn trunk on one 3.2 um wide. mn's eight fingers carry the whole core current, so its source and
+bottom edge. mp's drain reaches the xp trunk on a metal 4 strap 4 um wide that runs across the whole
+drain bar, so the drain current leaves every finger through its own via3 cuts, and mn's drain
+reaches the xn trunk on one 3.2 um wide. mn's ten fingers carry the whole core current, so its source and
 drain strips each get via1 along their whole length under a metal 2 comb, the sources joined below
 the device and the drains above it, and its gates are joined on metal 1 alone.
 

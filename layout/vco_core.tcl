@@ -36,16 +36,16 @@ rect metal5 18.2 177.0 97 178.6
 label_port en_b metal5 94 177.0 97 178.6
 
 # cross-coupled pair, mp's source on top next to the header's drain
-device xmp sky130_fd_pr__pfet_01v8_lvt 0 154 {} w 4 l 0.35 nf 33 {*}$mos
-sd_bar 0 0.35 33 even 154.8 155.85 0.7 0.7
-sd_bar 0 0.35 33 odd 152.15 153.2
-gate_bar 0 0.35 33 top 156.205 0 2.705
-gate_bar 0 0.35 33 bottom 151.795 0 2.705
+device xmp sky130_fd_pr__pfet_01v8_lvt 0 154 {} w 4 l 0.35 nf 41 {*}$mos
+sd_bar 0 0.35 41 even 154.8 155.85 0.7 0.7
+sd_bar 0 0.35 41 odd 152.15 153.2
+gate_bar 0 0.35 41 top 156.205 0 2.705
+gate_bar 0 0.35 41 bottom 151.795 0 2.705
 foreach side {left right} {
-    square via1 [ring_x 0 0.35 33 $side] 155.325 0.32
+    square via1 [ring_x 0 0.35 41 $side] 155.325 0.32
 }
-stack 0 155.325 2 3 21.1 0.95
-rect metal3 -11.45 154.8 11.45 168.45
+stack 0 155.325 2 3 26.2 0.95
+rect metal3 -13.4 154.8 13.4 168.45
 rect metal3 -16.4 163.9 16.4 168.45
 
 # vcore down the centre on metal5
@@ -53,19 +53,19 @@ stack 0 161.0 3 5 6 4.6
 rect metal5 -3 2 3 163.42
 label_port vcore metal5 -3 2 3 5
 
-# mp drain to xp, mp gates to xn
-stack 0 152.675 2 4 21.1 0.95
-rect metal4 -30 150.5 -10.0 154.5
-rect metal2 11.9 151.465 13.1 156.535
-stack 12.5 154.0 2 4 1.2 4.4
-rect metal4 11.9 152.0 30 156.0
+# mp drain to xp on a strap across the whole drain bar, mp gates to xn
+stack 0 152.675 2 4 26.2 0.95
+rect metal4 -30 150.5 13.4 154.5
+rect metal2 14.4 151.465 15.6 156.535
+stack 15 154.0 2 4 1.2 4.4
+rect metal4 14.4 152.0 30 156.0
 
 # mn in its own p-well over deep n-well, ringed by n-well on vdd
 # its eight fingers carry the whole core current, so each strip gets via1 along its length under a metal2
 # comb, sources joined below and drains above; the gates are joined on metal1 alone to leave metal2 free
-device xmn sky130_fd_pr__nfet_01v8_lvt 0 140 {} w 3.55 l 0.15 nf 8 guard 1 viagl 0 viagr 100 viagt 0 viagb 0
-for {set k 0} {$k <= 8} {incr k} {
-    set x [strip 0 0.15 8 $k]
+device xmn sky130_fd_pr__nfet_01v8_lvt 0 140 {} w 3.55 l 0.15 nf 10 guard 1 viagl 0 viagr 100 viagt 0 viagb 0
+for {set k 0} {$k <= 10} {incr k} {
+    set x [strip 0 0.15 10 $k]
     if {$k % 2 == 0} {
         rect metal2 [expr {$x - 0.13}] 136.3 [expr {$x + 0.13}] 141.805
     } else {
@@ -75,26 +75,26 @@ for {set k 0} {$k <= 8} {incr k} {
         rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
     }
 }
-rect metal2 -2.08 136.3 2.08 137.55
-rect metal2 -2.08 142.45 2.08 143.85
-stack 0 136.9 2 3 3.9 1.1
-stack 0 143.15 2 4 3.9 1.2
+rect metal2 -2.56 136.3 2.56 137.55
+rect metal2 -2.56 142.45 2.56 143.85
+stack 0 136.9 2 3 4.9 1.1
+stack 0 143.15 2 4 4.9 1.2
 rect metal4 -2.0 141.0 30 144.2
-rect metal1 -3.9 141.96 1.825 142.29
-rect metal1 -3.9 137.71 1.345 138.04
-rect metal1 -3.9 137.71 -3.3 142.29
-stack -3.6 140 1 4 0.6 4.4
-rect metal4 -30 139.0 -3.3 141.0
+rect metal1 -4.38 141.96 2.305 142.29
+rect metal1 -4.38 137.71 1.825 138.04
+rect metal1 -4.38 137.71 -3.78 142.29
+stack -4.08 140 1 4 0.6 4.4
+rect metal4 -30 139.0 -3.78 141.0
 
 # body from the p-well's tap ring, down to the bottom edge
-square via1 2.49 139 0.32
-rect metal2 2.33 138.84 14.3 139.16
+square via1 2.97 139 0.32
+rect metal2 2.81 138.84 14.3 139.16
 stack 14 139 2 4
 rect metal4 13.7 2 14.3 139.25
 label_port body metal4 13.7 2 14.3 5
 
-rect dnwell -5.1 134.8 5.1 145.2
-foreach {layer inner outer} {nwell 4.0 5.5 nsubdiff 4.25 5.25 nsubdiffcont 4.45 5.05 viali 4.5 5.0 metal1 4.4 5.1} {
+rect dnwell -5.6 134.3 5.6 145.7
+foreach {layer inner outer} {nwell 4.5 6.0 nsubdiff 4.75 5.75 nsubdiffcont 4.95 5.55 viali 5.0 5.5 metal1 4.9 5.6} {
     set yi [expr {$inner + 0.1}]
     set yo [expr {$outer + 0.1}]
     rect $layer -$outer [expr {140 - $yo}] $outer [expr {140 - $yi}]
@@ -104,7 +104,7 @@ foreach {layer inner outer} {nwell 4.0 5.5 nsubdiff 4.25 5.25 nsubdiffcont 4.45 
 }
 
 # the ring's tie to vdd
-rect metal1 -20.2 144.5 -5.1 145.2
+rect metal1 -20.2 144.5 -5.6 145.2
 stack -20 144.85 1 3
 rect metal3 -20.2 144.6 -19.8 177.75
 stack -20 177.75 3 5
@@ -112,7 +112,7 @@ stack -20 177.75 3 5
 # an off pfet in the ring's n-well, so that the ring is the body of a device and a lost tie shows in lvs
 device xmdw sky130_fd_pr__pfet_01v8 -7.6 140 {} w 0.42 l 1 nf 1 guard 0
 rect nwell -8.6 139.2 -5.4 140.8
-rect metal1 -7.12 139.79 -4.4 140.645
+rect metal1 -7.12 139.79 -4.9 140.645
 rect metal1 -8.9 139.79 -8.13 140.21
 rect metal1 -8.9 136.4 -8.6 140.21
 stack -8.75 136.65 1 3
@@ -172,8 +172,8 @@ label_port bank1 metal4 8.7 2 9.3 5
 # tank capacitors, mirrored about x = 0
 device xcvp $mim -60 205 sideways w 42 l 42 wmax 60 lmax 60
 device xcvn $mim 60 205 {} w 42 l 42 wmax 60 lmax 60
-device xcfp $mim -51.15 160 sideways w 23.87 l 23.87
-device xcfn $mim 49.45 160 {} w 20.38 l 20.38
+device xcfp $mim -51.15 160 sideways w 23.29 l 23.29
+device xcfn $mim 49.45 160 {} w 19.69 l 19.69
 device xcb1p $mim -44.325 124 sideways w 10.65 l 10.65
 device xcb1n $mim 44.325 124 {} w 10.65 l 10.65
 device xcb0p $mim -42.725 111 sideways w 7.45 l 7.45
@@ -271,7 +271,7 @@ foreach x {-92 -76 -60 -44 -28 -12 12 28 44 60 76 92} {
     stack $x 133.85 2 3 2 5.9
 }
 rect metal3 -62 136 -42 149
-rect metal3 42 136 58 150
+rect metal3 42 136 58 151
 rect metal3 -97 155 -62 165
 rect metal3 59.5 155 97 165
 label_port vss metal3 -12 2 -6 5
