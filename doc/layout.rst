@@ -48,10 +48,11 @@ Each varactor's gates are joined by a metal 2 bar 2.3 um wide that runs over the
 ring and drops into the coupling capacitor's bottom plate at both ends, through via2 arrays on the
 plate's margins beside the MIM, since via2 must keep 0.1 um off the MIM itself.
 
-The fixed MIMs are 23.87 and 20.38 um square. With that trim the capacitance of each tank node, taken
-from the capacitance-only extraction with the core disabled at tt, is 1994 fF at xp and 1713 fF at
-xn, against 1994 and 1712 fF in the first drawing (within 0.03%), so the split between the nodes is
-kept.
+The fixed MIMs are 23.29 and 19.69 um square. They were 23.87 and 20.38 um, which kept each tank
+node's capacitance within 0.03% of the first drawing's, until MP and MN were scaled up together from
+33 and 8 fingers to 41 and 10. The larger pair lowered the carrier by about 1.3% at vtune_lo, and the
+trim takes an equal area (about 28 um2) off both capacitors, so that the bands stay in place and the
+split between the nodes moves little (the closed loop's swing imbalance at tt is 1.71%, against 2.6% before).
 
 Pins
 ----

@@ -239,8 +239,8 @@ round the cell, the pins on metal 3 leave through the top edge and those on meta
 left edge.
 
 Extraction adds about 0.3 pF to each tank node, most of it the coupling MIMs' bottom plates, the
-varactor gate wiring and the trunks, so the fixed tank MIMs are trimmed for the drawn core (23.87
-and 20.38 um square). `make rcstart` extracts the core with its wire resistance and runs its
+varactor gate wiring and the trunks, so the fixed tank MIMs are trimmed for the drawn core (23.29
+and 19.69 um square, with MP and MN at 41 and 10 fingers). `make rcstart` extracts the core with its wire resistance and runs its
 start-up at ss and tt on that netlist, outside CI, and writes the record Start-up on the
 resistive extraction (doc/rcstart.rst). On checkout f396863 the core starts at tt in 0.64 ns on
 that netlist but not at ss: the disabled core's Q at 2.44 GHz is 31 there against 112 with
