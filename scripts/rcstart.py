@@ -11,10 +11,11 @@ import tomllib
 
 import numpy as np
 
+import coremargin
 import plainrun
 import vcomeas
 
-DECK = "benches/corestart.sp"
+DECK = coremargin.START_DECK
 TANK_DECK = "benches/tankq.sp"
 FOLDER = "build/rcstart"
 PORTS = "vdd vss en_b vtune bank0 bank1 bank0_b bank1_b xp xn tap vcore body".split()
@@ -32,6 +33,9 @@ PATHS = [
     ("vcore", "sky130_fd_pr__pfet_01v8_lvt", "mp sources"),
 ]
 
+# nets that keep their resistance; the varactor gates and bank nodes carry no label, so they are found by their devices
+KEPT_PORTS = ("xp", "xn", "vtune", "tap", "vss", "vcore")
+
 EXTRACT = """crashbackups stop
 drc off
 gds read {gds}
@@ -46,7 +50,7 @@ extract all
 ext2sim labels on
 ext2sim
 extresist tolerance 10
-extresist all
+{threshold}extresist all
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice extresist on
@@ -70,11 +74,54 @@ def style(corner):
     return f"ngspice({res[0]}r{cap[0]}c)"
 
 
-def extract(gds, folder, variant):
-    """Magic's resistive extraction of the flattened cell, wrapped in the schematic's port order."""
+def kept_nets(lines):
+    """The kept ports, the varactor gates (the gates of the pfets over vtune) and the bank nodes (the bank switches' other terminals)."""
+    kept = set(KEPT_PORTS)
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0][0] not in "Xx":
+            continue
+        nodes = [field for field in fields[1:] if "=" not in field]
+        if len(nodes) != 5:
+            continue
+        drain, gate, source, bulk = (net_of(node) for node in nodes[:4])
+        if nodes[4] == "sky130_fd_pr__pfet_01v8" and bulk == "vtune":
+            kept.add(gate)
+        if nodes[4] == "sky130_fd_pr__nfet_01v8" and gate in ("bank0", "bank1"):
+            kept.update({drain, source} - {"vss"})
+    return kept
+
+
+def restrict(text, kept):
+    """The netlist with every net outside kept joined into one node, so that only the kept nets carry resistance."""
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "RrCcXx":
+            lines.append(line)
+            continue
+        if fields[0][0] in "Xx":
+            model = [field for field in fields[1:] if "=" not in field][-1]
+            renamed = [field if "=" in field or field == model or net_of(field) in kept else net_of(field)
+                       for field in fields[1:]]
+            lines.append(" ".join([fields[0], *renamed]))
+            continue
+        first, second = (node if net_of(node) in kept else net_of(node) for node in fields[1:3])
+        if first == second:
+            continue
+        lines.append(" ".join([fields[0], first, second, *fields[3:]]))
+    return "\n".join(lines) + "\n"
+
+
+def extract(gds, folder, variant, threshold=None, nets=None):
+    """Magic's resistive extraction of the flattened cell, wrapped in the schematic's port order.
+
+    threshold is Magic's smallest resistor in ohm; with nets="named" only the kept nets keep their resistance.
+    """
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "extract.tcl"), "w") as handle:
-        handle.write(EXTRACT.format(gds=os.path.abspath(gds), style=f"extract style {variant}\n" if variant else ""))
+        handle.write(EXTRACT.format(gds=os.path.abspath(gds), style=f"extract style {variant}\n" if variant else "",
+                                    threshold=f"extresist threshold {threshold}\n" if threshold else ""))
     with open(os.path.join(folder, "extract.log"), "w") as log:
         subprocess.run(MAGIC + ["extract.tcl"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                        check=True)
@@ -88,6 +135,11 @@ def extract(gds, folder, variant):
         raise RuntimeError(f"{folder}/extract.log does not say how many nets got a resistor network")
     with open(raw) as handle:
         text = handle.read()
+    if nets == "named":
+        text = restrict(text, kept_nets(text.splitlines()))
+        raw = os.path.join(folder, "vco_core_rc.named.spice")
+        with open(raw, "w") as handle:
+            handle.write(text)
     header = re.search(r"^\.subckt vco_core_rc (.*)$", text, re.M)
     if not header or sorted(header.group(1).split()) != sorted(PORTS):
         raise RuntimeError(f"{raw}: the extracted ports are not vco_core's")
@@ -193,21 +245,25 @@ def port_resistances(path):
 
 # runs
 
-def start_up(corner, cell, folder):
-    extra = [f".param {name}={value}" for name, value in corner["params"].items()]
+def start_up(name, cell, folder):
+    """Start-up from enable at vtune_lo with the coil at Q 10 and the varactor loss carried."""
+    runner, corner = coremargin.plain_runner(name, cell, folder, quality=10)
+    # klu solves the resistive netlist several times faster than ngspice's default sparse solver
+    with open(runner.header, "a") as handle:
+        handle.write(".option klu\n")
     began = time.time()
-    plainrun.run(DECK, corner["process"], corner["vdd"], corner["temp"], folder, extra, corner.get("res", "nom"),
-                 corner.get("cap", "nom"), (cell,), name="corestart")
-    minutes = (time.time() - began) / 60
-    data = vcomeas.read_wrdata(os.path.join(folder, "corestart.dat"))
-    diff = vcomeas.column(data, "xp") - vcomeas.column(data, "xn")
-    window = data["time"] >= data["time"][-1] - 10e-9
-    swing = float(np.max(diff[window]) - np.min(diff[window]))
-    try:
-        startup = vcomeas.startup_time(data["time"], diff, vcomeas.column(data, "en_b"), corner["vdd"] / 2, edge="fall") * 1e9
-    except vcomeas.MeasureError:
-        startup = None
-    return startup, swing, minutes
+    startup, swing = runner.start_up(corner["params"]["vtune_lo"], corner["vdd"], "start")
+    return None if startup is None else startup * 1e9, swing, (time.time() - began) / 60
+
+
+def conductance(name, cell, folder):
+    """Net conductance across xp and xn at the resonance, vtune_lo, coil at Q 10 and Q 5: {q: (siemens, hertz)}."""
+    found = {}
+    for quality in (10, 5):
+        runner, corner = coremargin.plain_runner(name, cell, os.path.join(folder, f"q{quality}"), quality)
+        _, value, carrier = runner.conductance([corner["params"]["vtune_lo"]])[0]
+        found[quality] = value, carrier
+    return found
 
 
 def tank(corner, cell, folder):
@@ -257,18 +313,20 @@ def main():
     netlists, raws = {}, {}
     for name in names:
         raws[name], netlists[name], extracted, total = extract(arguments.gds, os.path.join(FOLDER, "extract", name),
-                                                               variants[name])
+                                                               variants[name], nets="named")
     first_raw, _, _, _ = extract(first_drawing_gds(), os.path.join(FOLDER, "extract", "first"), "")
     before, _, _ = port_resistances(first_raw)
     after, resistor_count, device_count = port_resistances(raws["tt"])
     after_ss, _, _ = port_resistances(raws["ss"])
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = dict(zip(names, pool.map(lambda name: start_up(settings[name], netlists[name],
-                                                             os.path.join(FOLDER, "start", name)), names)))
+        runs = dict(zip(names, pool.map(lambda name: start_up(name, netlists[name], os.path.join(FOLDER, "start", name)),
+                                        names)))
     plain = capacitance_only(names)
-    tanks = {}
+    tanks, nets = {}, {}
     for name in names:
+        nets[name, "rc"] = conductance(name, netlists[name], os.path.join(FOLDER, "ac", name))
+        nets[name, "c"] = conductance(name, "build/extracted/vco_core.spice", os.path.join(FOLDER, "ac", name + "_c"))
         tanks[name, "rc"] = tank(settings[name], netlists[name], os.path.join(FOLDER, "tank", name))
         tanks[name, "c"] = tank(settings[name], "build/extracted/vco_core.spice", os.path.join(FOLDER, "tank", name + "_c"))
 
@@ -279,14 +337,22 @@ def main():
         f"vco_core's GDS from this checkout ({checkout}) was flattened and extracted by Magic with its wire",
         "resistance (extresist all, tolerance 10), in the nominal extraction style at tt and in the",
         f"{variants['ss']} style at ss, whose wire and via resistances and capacitances are the high ones.",
-        f"{extracted} of the cell's {total} nets got a resistor network: the ports, the varactor gates, the bank",
-        "nodes and the bias nodes. The rest are the inner nodes of the snake resistors, which keep their",
-        f"capacitance. The tt netlist holds {resistor_count} resistors and {device_count} devices. The corestart bench",
-        "ran on each netlist in plain ngspice at the corner that vco_core's limits file defines, with the same",
-        "start-up measure as sign-off's row (enable to 400 mVpp differential swing that stays, at most 150 ns).",
-        "The capacitance-only figures are sign-off's own run of the same bench",
-        "(``signoff sim signoff/vco_core.toml corestart --corner ss,tt``) on the extraction that sign-off",
-        "simulates.",
+        "Only the nets that carry the tank's current keep their resistor networks: xp, xn, tap, vtune, vss,",
+        "vcore, the two varactor gate nets and the four bank nodes (the gate and bank nets have no label, so",
+        "they are found by their devices). Every other net is joined into one node with its capacitance",
+        "kept. With every net's network the core's net conductance at tt moved by under 0.02 mS.",
+        f"The tt netlist holds {resistor_count} resistors and {device_count} devices.",
+        "",
+        f"The start-up runs use {DECK} at vtune_lo with the coil at Q 10 and the varactor",
+        "loss carried, in plain ngspice with the KLU solver, at the corner that vco_core's limits file defines, with the",
+        "same start-up measure as sign-off's rows (enable to 400 mVpp differential swing that stays, at most",
+        "150 ns). The capacitance-only figures are sign-off's own core_startup run",
+        "(``signoff sim signoff/vco_core.toml corestart --corner ss,tt``, coil at Q 10, no varactor loss).",
+        "",
+        "The net conductance is Re(1/(v(xp)-v(xn))) with the core enabled at its DC point and a unit AC",
+        "current driven into xp and out of xn, at the tank's resonance, where the susceptance across xp and",
+        "xn rises through zero between 1.6 and 3.4 GHz (10 MHz steps, interpolated), at vtune_lo with the",
+        "varactor loss carried (benches/coremargin.sp). A negative value starts.",
         "",
         "Start-up",
         "--------",
@@ -304,6 +370,26 @@ def main():
         startup, swing, minutes = runs[name]
         lines += [f"   * - {name}", f"     - {cell_text(startup, '{:.2f}')}", f"     - {plain[name]:.2f}",
                   f"     - {swing:.2f}", f"     - {minutes:.0f}"]
+
+    lines += [
+        "",
+        "Net conductance",
+        "---------------",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - corner",
+        "     - extraction",
+        "     - coil at Q 10 (mS)",
+        "     - coil at Q 5 (mS)",
+        "     - resonance at Q 10 (GHz)",
+    ]
+    for name in names:
+        for kind, label in (("rc", "resistive"), ("c", "capacitance only")):
+            found = nets[name, kind]
+            lines += [f"   * - {name}", f"     - {label}", f"     - {found[10][0] * 1e3:+.2f}", f"     - {found[5][0] * 1e3:+.2f}",
+                      f"     - {found[10][1] / 1e9:.3f}"]
 
     lines += [
         "",
@@ -361,7 +447,8 @@ def main():
     for name in names:
         startup, swing, minutes = runs[name]
         print(f"{name}: start-up {cell_text(startup, '{:.2f}')} ns resistive, {plain[name]:.2f} ns capacitance only, "
-              f"core Q {tanks[name, 'rc']['qcore']:.1f} against {tanks[name, 'c']['qcore']:.1f}")
+              f"core Q {tanks[name, 'rc']['qcore']:.1f} against {tanks[name, 'c']['qcore']:.1f}, "
+              f"net conductance {nets[name, 'rc'][10][0] * 1e3:+.2f} mS at Q 10, {nets[name, 'rc'][5][0] * 1e3:+.2f} mS at Q 5")
     return 1 if failed else 0
 
 
