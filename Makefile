@@ -69,7 +69,7 @@ skew: extract
 cv:
 	$(PYTHON) scripts/varactor_cv.py
 
-# start-up and tank q on magic's resistive extraction of the drawn core; each corner's transient takes many minutes
+# start-up, net conductance and tank q on magic's resistive extraction of the tank's nets; about 8 minutes a corner
 rcstart: setup build/gds/vco_core.gds build/extracted/vco_core.merged.spice
 	$(PYTHON) scripts/rcstart.py
 
