@@ -15,8 +15,9 @@ crosses the xp trunk where the trunk's metal 5 is broken, and drops through arra
 metal 3 onto the enable header's source bar. The header's drain bar and mp's source bar face each
 other across a metal 3 plate. The same plate drops vcore through an array onto a metal 5 spine, 6 um
 wide, which runs down the centre to the vcore decoupling capacitor and on to the vcore pin on the
-bottom edge. mp's drain reaches the xp trunk on a metal 4 strap 4 um wide, and mn's drain reaches
-the xn trunk on one 3.2 um wide. mn's eight fingers carry the whole core current, so its source and
+bottom edge. mp's drain reaches the xp trunk on a metal 4 strap 4 um wide that runs across the whole
+drain bar, so the drain current leaves every finger through its own via3 cuts, and mn's drain
+reaches the xn trunk on one 3.2 um wide. mn's ten fingers carry the whole core current, so its source and
 drain strips each get via1 along their whole length under a metal 2 comb, the sources joined below
 the device and the drains above it, and its gates are joined on metal 1 alone.
 
@@ -46,10 +47,11 @@ Every gate is contacted at both ends. The two gate bars of each row run on metal
 the coupling capacitor's bottom plate on each side of the MIM, on metal 3 strips along the plate's
 margins, since via2 must keep 0.1 um off the MIM itself.
 
-The fixed MIMs are 23.87 and 20.38 um square. With that trim the capacitance of each tank node, taken
-from the capacitance-only extraction with the core disabled at tt, is 1994 fF at xp and 1713 fF at
-xn, against 1994 and 1712 fF in the first drawing (within 0.03%), so the split between the nodes is
-kept.
+The fixed MIMs are 23.29 and 19.69 um square. They were 23.87 and 20.38 um, which kept each tank
+node's capacitance within 0.03% of the first drawing's, until MP and MN were scaled up together from
+33 and 8 fingers to 41 and 10. The larger pair lowered the carrier by about 1.3% at vtune_lo, and the
+trim takes an equal area (about 28 um2) off both capacitors, so that the bands stay in place and the
+split between the nodes moves little (the closed loop's swing imbalance at tt is 1.71%, against 2.6% before).
 
 Pins
 ----
