@@ -48,6 +48,41 @@ rholdoff off_src xloop.hold 1e15
 set num_threads=1
 save body_loop body_core tap vcore vinj#branch vhold#branch xp_lo xn_lo tap_lo vcore_lo tap_hi vcore_hi xloop.tapf
 
+* varactor c-v step on the probe finger
+save v(varloss_p) v(varloss_n) @m.xvarloss_probe.msky130_fd_pr__pfet_01v8[cgg]
+dc vvarloss_well 0.0 1.6 0.01
+let varloss_cv = @m.xvarloss_probe.msky130_fd_pr__pfet_01v8[cgg]
+let varloss_half = (varloss_cv[0] + varloss_cv[length(varloss_cv) - 1]) / 2
+meas dc varloss_well_step when varloss_cv=$&varloss_half
+let varloss_vtr = 1.0 - varloss_well_step - 0.1150
+set varloss_vtr = "$&varloss_vtr"
+
+* varactor loss of the three cores, whose gates sit at one bias
+alter vvarloss_vtr dc = $varloss_vtr
+op
+let varloss_rbp = v(varloss_p)
+let varloss_rbn = v(varloss_n)
+let varloss_good = 0
+foreach varloss_r rbpb rbpd rbps rbdb rbsb
+  alter @m.xcore.xvp.msky130_fd_pr__pfet_01v8[$varloss_r] = $&varloss_rbp
+  alter @m.xcore.xvn.msky130_fd_pr__pfet_01v8[$varloss_r] = $&varloss_rbn
+  alter @m.xcore_lo.xvp.msky130_fd_pr__pfet_01v8[$varloss_r] = $&varloss_rbp
+  alter @m.xcore_lo.xvn.msky130_fd_pr__pfet_01v8[$varloss_r] = $&varloss_rbn
+  alter @m.xcore_hi.xvp.msky130_fd_pr__pfet_01v8[$varloss_r] = $&varloss_rbp
+  alter @m.xcore_hi.xvn.msky130_fd_pr__pfet_01v8[$varloss_r] = $&varloss_rbn
+  let varloss_good = varloss_good + (abs(@m.xcore.xvp.msky130_fd_pr__pfet_01v8[$varloss_r] / varloss_rbp - 1) lt 1e-4)
+  let varloss_good = varloss_good + (abs(@m.xcore.xvn.msky130_fd_pr__pfet_01v8[$varloss_r] / varloss_rbn - 1) lt 1e-4)
+  let varloss_good = varloss_good + (abs(@m.xcore_lo.xvp.msky130_fd_pr__pfet_01v8[$varloss_r] / varloss_rbp - 1) lt 1e-4)
+  let varloss_good = varloss_good + (abs(@m.xcore_lo.xvn.msky130_fd_pr__pfet_01v8[$varloss_r] / varloss_rbn - 1) lt 1e-4)
+  let varloss_good = varloss_good + (abs(@m.xcore_hi.xvp.msky130_fd_pr__pfet_01v8[$varloss_r] / varloss_rbp - 1) lt 1e-4)
+  let varloss_good = varloss_good + (abs(@m.xcore_hi.xvn.msky130_fd_pr__pfet_01v8[$varloss_r] / varloss_rbn - 1) lt 1e-4)
+end
+if varloss_good ne 30
+  echo varloss: only $&varloss_good of the 30 body resistors took their value
+  quit
+end
+echo varloss_body_ohm $&varloss_rbp $&varloss_rbn
+
 * silent taps
 op
 set tap_lo_dc = $&v(tap_lo)

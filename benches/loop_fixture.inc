@@ -1,4 +1,5 @@
 * supply, controls, bias and test-bus loads of the loop benches; band 01, vtune 0.9 V
+.include benches/varloss.inc
 vsup vdd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k
@@ -27,3 +28,7 @@ ra1 atb1 0 10meg
 xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xddiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdc2c ib_c2c ib_c2c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* xcore's varactor loss, set in .control by the loop and clampstep benches; loopdc reads dc levels only
+xvarloss_p xcore.vgp vtune varloss_vtr varloss_p varloss
+xvarloss_n xcore.vgn vtune varloss_vtr varloss_n varloss
