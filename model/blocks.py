@@ -11,6 +11,7 @@ import os
 import numpy as np
 
 from .spice import SimulationError, column, figures, read_wrdata
+from .varactor import PROBE_GATE, STEP_ENDS, STEP_OFFSET
 
 DRIVE_CYCLES = 16
 DRIVE_SETTLE = 4e-9
@@ -98,6 +99,56 @@ def enable_lines():
     return ["let high = @vsup[dc]", "alter ven_dc dc = $&high"]
 
 
+def varloss_step_lines():
+    """The probe finger's c-v step, kept in a shell variable so that it outlives resets."""
+    low, high = STEP_ENDS
+    return ["save v(varloss_p) v(varloss_n) @m.xvarloss_probe.msky130_fd_pr__pfet_01v8[cgg]",
+            f"dc vvarloss_well {PROBE_GATE - high:g} {PROBE_GATE - low:g} 0.01",
+            "let varloss_cv = @m.xvarloss_probe.msky130_fd_pr__pfet_01v8[cgg]",
+            "let varloss_half = (varloss_cv[0] + varloss_cv[length(varloss_cv) - 1]) / 2",
+            "meas dc varloss_well_step when varloss_cv=$&varloss_half",
+            f"let varloss_vtr = {PROBE_GATE:g} - varloss_well_step - {STEP_OFFSET:.4f}",
+            'set varloss_vtr = "$&varloss_vtr"']
+
+
+def varloss_lines():
+    """Body resistors of both varactors at the deck's present DC point.
+
+    The deck quits before its analysis when one of the ten did not take its value, so that the
+    point has no waveform.
+    """
+    lines = ["save v(varloss_p) v(varloss_n)", "alter vvarloss_vtr dc = $varloss_vtr", "op",
+             "let varloss_rbp = v(varloss_p)", "let varloss_rbn = v(varloss_n)", "let varloss_good = 0",
+             "foreach varloss_r rbpb rbpd rbps rbdb rbsb"]
+    for side, value in (("xvp", "varloss_rbp"), ("xvn", "varloss_rbn")):
+        lines.append(f"alter @m.xdut.xcore.{side}.msky130_fd_pr__pfet_01v8[$varloss_r] = $&{value}")
+    for side, value in (("xvp", "varloss_rbp"), ("xvn", "varloss_rbn")):
+        lines.append(f"let varloss_good = varloss_good + "
+                     f"(abs(@m.xdut.xcore.{side}.msky130_fd_pr__pfet_01v8[$varloss_r] / {value} - 1) lt 1e-4)")
+    return lines + ["end", "if varloss_good ne 10",
+                    "echo varloss: only $&varloss_good of the 10 body resistors took their value", "quit", "end",
+                    "echo varloss_body_ohm $&varloss_rbp $&varloss_rbn"]
+
+
+def body_ohms(log, count):
+    """The (xvp, xvn) body resistor values that a deck set, one pair a point; count pairs are needed."""
+    pairs = []
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "varloss_body_ohm":
+            continue
+        try:
+            pair = tuple(float(field) for field in fields[1:])
+        except ValueError:
+            raise SimulationError(f"garbled varactor loss line {line.strip()!r}")
+        if len(pair) != 2 or not all(np.isfinite(value) and value > 0 for value in pair):
+            raise SimulationError(f"garbled varactor loss line {line.strip()!r}")
+        pairs.append(pair)
+    if len(pairs) != count:
+        raise SimulationError(f"varactor loss set at {len(pairs)} points, {count} expected")
+    return pairs
+
+
 def inductor(setup, frequency=2.44e9):
     """Series resistance and inductance of ind_ct end to end."""
     lines = [f".include {os.path.join(setup.root, 'cells', 'ind_ct.spice')}",
@@ -116,17 +167,18 @@ def inductor(setup, frequency=2.44e9):
 def tank(setup, points, drive):
     """Fundamental amplitude and admittance of the loaded core at each (code, vtune, amplitude) point."""
     lines = [".param en_at=1 amp=1 drive=2.44e9", *macro_lines(setup, inductor=False), "vtune vtune_src 0 0.9",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *varloss_step_lines()]
     stop = DRIVE_SETTLE + DRIVE_CYCLES / drive
     for index, (code, vtune, amplitude) in enumerate(points):
         lines += [f"alterparam amp = {amplitude}", f"alterparam drive = {drive}", "reset", *enable_lines(),
-                  *band_lines(code, setup.vdd), f"alter vtune dc = {vtune}",
+                  *band_lines(code, setup.vdd), f"alter vtune dc = {vtune}", *varloss_lines(),
                   "save v(xdut.xp) v(xdut.xn) i(v.xdut.xind.vp) i(v.xdut.xind.vn)",
                   f"tran 2p {stop * 1.02:.6g} {DRIVE_SETTLE * 0.9:.6g} 5p",
                   f"wrdata tank_{index}.dat v(xdut.xp) v(xdut.xn) i(v.xdut.xind.vp) i(v.xdut.xind.vn)",
                   "destroy all"]
     lines.append(".endc")
-    setup.run("tank", "codrift-vco tank fixture, coil replaced by a sinusoidal drive", lines)
+    log = setup.run("tank", "codrift-vco tank fixture, coil replaced by a sinusoidal drive", lines)
+    body_ohms(log, len(points))
 
     results = []
     for index, point in enumerate(points):
@@ -144,16 +196,17 @@ def carrier(setup, code, vtunes):
     lines = [".param en_at=1", *macro_lines(setup), "vtune vtune_src 0 0.9",
              "* kick so that the start does not rest on numerical noise",
              "ikick xdut.xp xdut.xn pulse(0 200u 0.2n 20p 20p 100p 1)",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *varloss_step_lines()]
     # without a reset ngspice starts the next tran from the last one's end state, not from a DC point,
-    # and a reset also undoes every alter
+    # and a reset also undoes every alter, the varactor loss too
     for index, vtune in enumerate(vtunes):
-        lines += ["reset", *enable_lines(), *band_lines(code, setup.vdd), f"alter vtune dc = {vtune}",
+        lines += ["reset", *enable_lines(), *band_lines(code, setup.vdd), f"alter vtune dc = {vtune}", *varloss_lines(),
                   "save v(xdut.xp) v(xdut.xn)",
                   f"tran 2p {stop:.6g} {CARRIER_START * 0.9:.6g} 5p",
                   f"wrdata carrier_{index}.dat v(xdut.xp) v(xdut.xn)", "destroy all"]
     lines.append(".endc")
-    setup.run("carrier", "codrift-vco carrier against vtune, enabled at the dc point", lines)
+    log = setup.run("carrier", "codrift-vco carrier against vtune, enabled at the dc point", lines)
+    body_ohms(log, len(vtunes))
 
     results = []
     for index, vtune in enumerate(vtunes):
@@ -167,13 +220,14 @@ def noise_current(setup, frequency=2.44e9):
     """Equivalent noise current density across the tank at the enabled DC point, band 01, vtune 0.9 V."""
     lines = [".param en_at=1", *macro_lines(setup), "vtune vtune_src 0 0.9",
              "iprobe xdut.xp xdut.xn dc 0 ac 1",
-             ".control", "set num_threads=1", *enable_lines(), *band_lines("01", setup.vdd),
-             f"noise v(xdut.xp, xdut.xn) iprobe lin 1 {frequency} {frequency}",
+             ".control", "set num_threads=1", *varloss_step_lines(), *enable_lines(), *band_lines("01", setup.vdd),
+             *varloss_lines(), f"noise v(xdut.xp, xdut.xn) iprobe lin 1 {frequency} {frequency}",
              "setplot noise1",
              "let noise_current_a = inoise_spectrum",
              "print noise_current_a",
              ".endc"]
     log = setup.run("noise", "codrift-vco tank noise current at the enabled dc point", lines)
+    body_ohms(log, 1)
     return figures(log, ("noise_current_a",))["noise_current_a"]
 
 

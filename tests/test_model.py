@@ -278,3 +278,32 @@ def test_garbled_waveform_is_an_error(tmp_path):
         read_wrdata(str(path))
     with pytest.raises(SimulationError):
         read_wrdata(str(tmp_path / "absent.dat"))
+
+
+# varactor loss in the decks
+
+def test_body_ohms_one_pair_a_point():
+    log = "op\nvarloss_body_ohm 12468.2 12470.5\nf = 1\nvarloss_body_ohm 2824.6 2824.6\n"
+    assert blocks.body_ohms(log, 2) == [(12468.2, 12470.5), (2824.6, 2824.6)]
+    with pytest.raises(SimulationError):
+        blocks.body_ohms(log, 3)
+    with pytest.raises(SimulationError):
+        blocks.body_ohms("varloss: only 8 of the 10 body resistors took their value\n", 1)
+
+
+@pytest.mark.parametrize("line", ["varloss_body_ohm 12468.2", "varloss_body_ohm 12468.2 x",
+                                  "varloss_body_ohm 12468.2 -5", "varloss_body_ohm nan 1"])
+def test_garbled_body_ohms_are_errors(line):
+    with pytest.raises(SimulationError):
+        blocks.body_ohms(line + "\n", 1)
+
+
+def test_loss_lines_set_and_check_all_ten_resistors():
+    lines = blocks.varloss_lines()
+    alters = [line for line in lines if line.startswith("alter @m.xdut.xcore.")]
+    checks = [line for line in lines if line.startswith("let varloss_good = varloss_good")]
+    assert len(alters) == 2 and len(checks) == 2
+    assert "foreach varloss_r rbpb rbpd rbps rbdb rbsb" in lines and "if varloss_good ne 10" in lines
+    assert lines.index("quit") < lines.index("echo varloss_body_ohm $&varloss_rbp $&varloss_rbn")
+    step = blocks.varloss_step_lines()
+    assert "dc vvarloss_well 0 1.6 0.01" in step and step[-1] == 'set varloss_vtr = "$&varloss_vtr"'
