@@ -31,6 +31,7 @@ let varloss_half = (varloss_cv[0] + varloss_cv[length(varloss_cv) - 1]) / 2
 meas dc varloss_well_step when varloss_cv=$&varloss_half
 let varloss_vtr = 1.0 - varloss_well_step - 0.1150
 set varloss_vtr = "$&varloss_vtr"
+destroy all
 
 * varactor loss at the core's bias
 alter vvarloss_vtr dc = $varloss_vtr
@@ -49,6 +50,7 @@ if varloss_good ne 10
   quit
 end
 echo varloss_body_ohm $&varloss_rbp $&varloss_rbn
+delete all
 
 save v(body) v(tap_in) v(tap)
 tran 0.1n 450n 0 0.1n

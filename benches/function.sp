@@ -17,6 +17,7 @@ let varloss_half = (varloss_cv[0] + varloss_cv[length(varloss_cv) - 1]) / 2
 meas dc varloss_well_step when varloss_cv=$&varloss_half
 let varloss_vtr = 1.0 - varloss_well_step - 0.1150
 set varloss_vtr = "$&varloss_vtr"
+destroy all
 
 * varactor loss at the enabled core's bias
 * the op enables the core through ven_dc and then puts back the deck's value, so that a run from the
@@ -42,6 +43,7 @@ if varloss_good ne 10
   quit
 end
 echo varloss_body_ohm $&varloss_rbp $&varloss_rbn
+delete all
 
 save v(xdut.xp) v(xdut.xn) v(div16) vsup#branch
 tran 2p 200n 0 5p

@@ -21,6 +21,7 @@ let varloss_half = (varloss_cv[0] + varloss_cv[length(varloss_cv) - 1]) / 2
 meas dc varloss_well_step when varloss_cv=$&varloss_half
 let varloss_vtr = 1.0 - varloss_well_step - 0.1150
 set varloss_vtr = "$&varloss_vtr"
+destroy all
 
 * test mode, loop open and body grounded, for the uncorrected imbalance
 * from the enabled dc point with a kick, so that the varactor bias is settled
@@ -45,6 +46,7 @@ if varloss_good ne 10
   quit
 end
 echo varloss_body_ohm $&varloss_rbp $&varloss_rbn
+delete all
 
 save v(xdut.xp) v(xdut.xn) v(xdut.tap) v(xdut.vcore)
 tran 5p 60n 0 10p
@@ -81,6 +83,7 @@ if varloss_good ne 10
   quit
 end
 echo varloss_body_ohm $&varloss_rbp $&varloss_rbn
+delete all
 
 save v(xdut.xp) v(xdut.xn) v(xdut.body) v(en) v(xdut.tap) v(xdut.vcore)
 tran 5p 1200n 0 10p

@@ -18,6 +18,7 @@ let varloss_half = (varloss_cv[0] + varloss_cv[length(varloss_cv) - 1]) / 2
 meas dc varloss_well_step when varloss_cv=$&varloss_half
 let varloss_vtr = 1.0 - varloss_well_step - 0.1150
 set varloss_vtr = "$&varloss_vtr"
+destroy all
 
 * every vtune
 let step = 0
@@ -47,6 +48,7 @@ while step < 11
     quit
   end
   echo varloss_body_ohm $&varloss_rbp $&varloss_rbn
+  delete all
 
   save v(xdut.xp) v(xdut.xn)
   tran 2p 36n 18n 5p

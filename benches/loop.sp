@@ -46,7 +46,6 @@ rholdoff off_src xloop.hold 1e15
 
 .control
 set num_threads=1
-save body_loop body_core tap vcore vinj#branch vhold#branch xp_lo xn_lo tap_lo vcore_lo tap_hi vcore_hi xloop.tapf
 
 * varactor c-v step on the probe finger
 save v(varloss_p) v(varloss_n) @m.xvarloss_probe.msky130_fd_pr__pfet_01v8[cgg]
@@ -56,6 +55,7 @@ let varloss_half = (varloss_cv[0] + varloss_cv[length(varloss_cv) - 1]) / 2
 meas dc varloss_well_step when varloss_cv=$&varloss_half
 let varloss_vtr = 1.0 - varloss_well_step - 0.1150
 set varloss_vtr = "$&varloss_vtr"
+destroy all
 
 * varactor loss of the three cores, whose gates sit at one bias
 alter vvarloss_vtr dc = $varloss_vtr
@@ -82,6 +82,9 @@ if varloss_good ne 30
   quit
 end
 echo varloss_body_ohm $&varloss_rbp $&varloss_rbn
+delete all
+
+save body_loop body_core tap vcore vinj#branch vhold#branch xp_lo xn_lo tap_lo vcore_lo tap_hi vcore_hi xloop.tapf
 
 * silent taps
 op

@@ -18,6 +18,7 @@ let varloss_half = (varloss_cv[0] + varloss_cv[length(varloss_cv) - 1]) / 2
 meas dc varloss_well_step when varloss_cv=$&varloss_half
 let varloss_vtr = 1.0 - varloss_well_step - 0.1150
 set varloss_vtr = "$&varloss_vtr"
+destroy all
 
 * varactor loss at the enabled core's bias
 * the op enables the core through ven_dc and then puts back the deck's value, so that a run from the
@@ -43,6 +44,9 @@ if varloss_good ne 10
   quit
 end
 echo varloss_body_ohm $&varloss_rbp $&varloss_rbn
+
+* the saves go, because .noise writes no spectra while a save list is in place
+delete all
 
 * small-signal noise of the enabled core at its dc point
 let high = @vsup[dc]

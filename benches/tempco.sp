@@ -23,6 +23,7 @@ foreach celsius -40 85
   meas dc varloss_well_step when varloss_cv=$&varloss_half
   let varloss_vtr = 1.0 - varloss_well_step - 0.1150
   set varloss_vtr = "$&varloss_vtr"
+  destroy all
 
   * varactor loss at this point's bias
   save v(varloss_p) v(varloss_n)
@@ -42,6 +43,7 @@ foreach celsius -40 85
     quit
   end
   echo varloss_body_ohm $&varloss_rbp $&varloss_rbn
+  delete all
 
   save v(xdut.xp) v(xdut.xn)
   tran 2p 36n 18n 5p

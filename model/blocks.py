@@ -108,14 +108,15 @@ def varloss_step_lines():
             "let varloss_half = (varloss_cv[0] + varloss_cv[length(varloss_cv) - 1]) / 2",
             "meas dc varloss_well_step when varloss_cv=$&varloss_half",
             f"let varloss_vtr = {PROBE_GATE:g} - varloss_well_step - {STEP_OFFSET:.4f}",
-            'set varloss_vtr = "$&varloss_vtr"']
+            'set varloss_vtr = "$&varloss_vtr"', "destroy all"]
 
 
 def varloss_lines():
     """Body resistors of both varactors at the deck's present DC point.
 
     The deck quits before its analysis when one of the ten did not take its value, so that the
-    point has no waveform.
+    point has no waveform. The save list is cleared at the end, because .noise writes no spectra
+    while one is in place.
     """
     lines = ["save v(varloss_p) v(varloss_n)", "alter vvarloss_vtr dc = $varloss_vtr", "op",
              "let varloss_rbp = v(varloss_p)", "let varloss_rbn = v(varloss_n)", "let varloss_good = 0",
@@ -127,7 +128,7 @@ def varloss_lines():
                      f"(abs(@m.xdut.xcore.{side}.msky130_fd_pr__pfet_01v8[$varloss_r] / {value} - 1) lt 1e-4)")
     return lines + ["end", "if varloss_good ne 10",
                     "echo varloss: only $&varloss_good of the 10 body resistors took their value", "quit", "end",
-                    "echo varloss_body_ohm $&varloss_rbp $&varloss_rbn"]
+                    "echo varloss_body_ohm $&varloss_rbp $&varloss_rbn", "delete all"]
 
 
 def body_ohms(log, count):

@@ -305,5 +305,6 @@ def test_loss_lines_set_and_check_all_ten_resistors():
     assert len(alters) == 2 and len(checks) == 2
     assert "foreach varloss_r rbpb rbpd rbps rbdb rbsb" in lines and "if varloss_good ne 10" in lines
     assert lines.index("quit") < lines.index("echo varloss_body_ohm $&varloss_rbp $&varloss_rbn")
+    assert lines[-1] == "delete all"
     step = blocks.varloss_step_lines()
-    assert "dc vvarloss_well 0 1.6 0.01" in step and step[-1] == 'set varloss_vtr = "$&varloss_vtr"'
+    assert "dc vvarloss_well 0 1.6 0.01" in step and 'set varloss_vtr = "$&varloss_vtr"' in step
