@@ -34,6 +34,7 @@ set varloss_vtr = "$&varloss_vtr"
 destroy all
 
 * varactor loss at the core's bias
+save v(varloss_p) v(varloss_n)
 alter vvarloss_vtr dc = $varloss_vtr
 op
 let varloss_rbp = v(varloss_p)

@@ -30,6 +30,7 @@ alter vtest dc = $&high
 alter ven_dc dc = $&high
 
 * varactor loss at the test-mode bias
+save v(varloss_p) v(varloss_n)
 alter vvarloss_vtr dc = $varloss_vtr
 op
 let varloss_rbp = v(varloss_p)
@@ -66,6 +67,7 @@ let varloss_en = @ven_dc[dc]
 set varloss_en = "$&varloss_en"
 let varloss_high = @vsup[dc]
 alter ven_dc dc = $&varloss_high
+save v(varloss_p) v(varloss_n)
 alter vvarloss_vtr dc = $varloss_vtr
 op
 alter ven_dc dc = $varloss_en

@@ -58,6 +58,7 @@ set varloss_vtr = "$&varloss_vtr"
 destroy all
 
 * varactor loss of the three cores, whose gates sit at one bias
+save v(varloss_p) v(varloss_n)
 alter vvarloss_vtr dc = $varloss_vtr
 op
 let varloss_rbp = v(varloss_p)
