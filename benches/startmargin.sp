@@ -2,7 +2,8 @@ vco_core start-up from its enable edge with the coil's q lowered, body at 0 V, b
 .include cells/ind_ct.spice
 
 vsup vdd 0 {vdd}
-venb en_b_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+* the dc value enables the core for the op that sets the varactor loss; the transient starts disabled
+venb en_b_src 0 dc 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 renb en_b_src en_b 50
 
 * band 11

@@ -49,6 +49,6 @@ xrm1t bank1_b mid1 vss sky130_fd_pr__res_high_po w=0.35 l=130
 xrm1b mid1 vss vss sky130_fd_pr__res_high_po w=0.35 l=80
 
 * fixed tank capacitance
-xcfp xp vss sky130_fd_pr__cap_mim_m3_1 w=23.29 l=23.29
-xcfn xn vss sky130_fd_pr__cap_mim_m3_1 w=19.69 l=19.69
+xcfp xp vss sky130_fd_pr__cap_mim_m3_1 w=20.34 l=20.34    $ trimmed with xcfn at one step, so the split between the nodes holds the swing balance
+xcfn xn vss sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 .ends

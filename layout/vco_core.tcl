@@ -172,8 +172,11 @@ label_port bank1 metal4 8.7 2 9.3 5
 # tank capacitors, mirrored about x = 0
 device xcvp $mim -60 205 sideways w 42 l 42 wmax 60 lmax 60
 device xcvn $mim 60 205 {} w 42 l 42 wmax 60 lmax 60
-device xcfp $mim -51.15 160 sideways w 23.29 l 23.29
-device xcfn $mim 49.45 160 {} w 19.69 l 19.69
+# the fixed capacitors keep their inner and bottom edges when trimmed, so that their straps still land
+set cfp 20.34
+set cfn 16.10
+device xcfp $mim [expr {-39.505 - $cfp / 2.0}] [expr {148.355 + $cfp / 2.0}] sideways w $cfp l $cfp
+device xcfn $mim [expr {39.605 + $cfn / 2.0}] [expr {150.155 + $cfn / 2.0}] {} w $cfn l $cfn
 device xcb1p $mim -44.325 124 sideways w 10.65 l 10.65
 device xcb1n $mim 44.325 124 {} w 10.65 l 10.65
 device xcb0p $mim -42.725 111 sideways w 7.45 l 7.45
@@ -306,8 +309,8 @@ foreach x {-92 -76 -60 -44 -28 -12 12 28 44 60 76 92} {
 }
 rect metal3 -62 136 -42 149
 rect metal3 42 136 58 151
-rect metal3 -97 155 -62 165
-rect metal3 59.5 155 97 165
+rect metal3 -97 155 [expr {-39.505 - $cfp + 0.8}] 165
+rect metal3 [expr {39.605 + $cfn - 0.8}] 155 97 165
 label_port vss metal3 -12 2 -6 5
 
 # core supply decoupling and its wires

@@ -29,9 +29,9 @@ MARKER = "* tank loss"
 # ind_ct's series resistance in each half gives q 10 at 2.44 GHz
 COIL_Q10_OHM = 3.07
 
-# the carrier is looked for between these, in 10 MHz steps
+# the carrier is looked for between these, in 20 MHz steps
 SPAN = (1.6e9, 3.4e9)
-STEP = 0.05
+STEP = 0.1
 
 ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                     r"no such command|unable to open|^undefined parameter|too (few|many) parameters for subcircuit|cannot open|"
@@ -98,23 +98,37 @@ def coil_checked(log, quality):
 
 # decks
 
-def deck_lines(template, names, vtune, quality, control=(), top="xdut"):
-    """The template's lines with the coil's and the varactors' loss at its marker and control lines before .endc."""
+def deck_lines(template, found, quality, control=(), top="xdut", apply=True, held=None):
+    """The template with the loss model's probes ahead of .control, the coil's and the varactors' loss at its
+    marker (the varactors' again at each point of control where apply is false, or held at one body resistor
+    value held) and control before .endc."""
     with open(os.path.join(ROOT, template)) as handle:
         lines = handle.read().splitlines()
-    if lines.count(MARKER) != 1 or lines.count(".endc") != 1:
-        raise SimulationError(f"{template}: expected one '{MARKER}' line and one .endc")
+    if lines.count(MARKER) != 1 or lines.count(".endc") != 1 or lines.count(".control") != 1:
+        raise SimulationError(f"{template}: expected one '{MARKER}' line, one .control and one .endc")
     at = lines.index(MARKER)
-    lines[at + 1:at + 1] = coil_lines(quality) + varactorloss.alter_lines(names, vtune, top)
+    if held is not None:
+        lines[at + 1:at + 1] = coil_lines(quality) + varactorloss.fixed_lines(found, held, top)
+    else:
+        loss = coil_lines(quality) + varactorloss.step_lines()
+        if apply:
+            loss += varactorloss.apply_lines(found, top)
+        lines[at + 1:at + 1] = loss
+        start = lines.index(".control")
+        lines[start:start] = varactorloss.netlist_lines(found)
     end = lines.index(".endc")
     lines[end:end] = list(control)
     return [line for line in lines if not line.lower().startswith(".include cells/")]
 
 
+def control_applies(control):
+    return any(line == "alter vvarloss_vtr dc = $varloss_vtr" for line in control)
+
+
 class Runner:
     """ngspice runs of vco_core's decks in one folder, on a header and a netlist."""
 
-    def __init__(self, header, netlist, folder, quality=5, environment=None):
+    def __init__(self, header, netlist, folder, quality=5, environment=None, held=None):
         self.header = os.path.abspath(header)
         self.netlist = os.path.abspath(netlist)
         self.folder = os.path.abspath(folder)
@@ -124,10 +138,12 @@ class Runner:
             if not os.path.isfile(path):
                 raise SimulationError(f"{path}: no such file")
         os.makedirs(self.folder, exist_ok=True)
-        self.names = varactorloss.instances(self.netlist)
+        self.fingers = varactorloss.fingers(self.netlist)
+        self.held = held
 
-    def run(self, name, template, vtune, control=()):
-        lines = deck_lines(template, self.names, vtune, self.quality, control)
+    def run(self, name, template, vtune, control=(), points=1):
+        lines = deck_lines(template, self.fingers, self.quality, control,
+                           apply=points == 1 and not control_applies(control), held=self.held)
         deck = [lines[0], f".include {self.header}", f".include {self.netlist}", f".include {os.path.join(ROOT, COIL)}",
                 f".param vtune_run={vtune}", *lines[1:]]
         with open(os.path.join(self.folder, f"{name}.sp"), "w") as handle:
@@ -144,20 +160,25 @@ class Runner:
             raise SimulationError(f"{name}: {found.group(0).strip()!r} in {self.folder}/{name}.log")
         coil_checked(log, self.quality)
         try:
-            varactorloss.check(log, self.names, vtune)
+            if self.held is None:
+                self.loss = varactorloss.check(log, self.fingers, points)
+            else:
+                varactorloss.check_fixed(log, self.fingers, self.held)
         except varactorloss.LossError as error:
             raise SimulationError(f"{name}: {error}")
         return log
 
     def conductance(self, vtunes, name="coremargin"):
         """Net conductance across xp and xn at the resonance, and the resonance, at each vtune (one run)."""
-        points = int(round((SPAN[1] - SPAN[0]) / 10e6)) + 1
+        points = int(round((SPAN[1] - SPAN[0]) / 20e6)) + 1
         control = []
         for index, vtune in enumerate(vtunes):
-            control += [f"alter vtune dc = {vtune}", f"ac lin {points} {SPAN[0]:g} {SPAN[1]:g}",
+            loss = varactorloss.apply_lines(self.fingers) if self.held is None else []
+            control += [f"alter vtune dc = {vtune}", *loss,
+                        f"ac lin {points} {SPAN[0]:g} {SPAN[1]:g}",
                         "let y = 1/(v(xp)-v(xn))", "let conductance = real(y)", "let susceptance = imag(y)",
                         f"wrdata {name}_{index}.dat conductance susceptance"]
-        self.run(name, AC_DECK, vtunes[0], control)
+        self.run(name, AC_DECK, vtunes[0], control, points=len(vtunes))
         found = []
         for index, vtune in enumerate(vtunes):
             data = vcomeas.read_wrdata(os.path.join(self.folder, f"{name}_{index}.dat"))
@@ -225,17 +246,21 @@ def environment(name):
     return value
 
 
-def signoff_runner():
+def signoff_runner(held=None):
     folder = environment("SIGNOFF_DIR")
     if not os.environ.get("SPICE_USERINIT_DIR"):
         # a command bench gets no init of sign-off's, so its decks would be read without hsa
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(plainrun.SPICEINIT)
-    return Runner(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), folder)
+    return Runner(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), folder, held=held)
 
 
 def bench_rcmargin():
-    runner = signoff_runner()
+    # the varactors' loss is held at its worst bias over the whole sweep, where the model's series resistance
+    # peaks near the c-v step; setting it at each vtune costs minutes on the resistive extraction's fingers
+    held = varactorloss.worst_body_ohm(environment("SIGNOFF_CORNER"), float(environment("SIGNOFF_TEMP")))
+    runner = signoff_runner(held)
+    vcomeas.emit("varactor_body_ohm", held)
     vtunes = tune_points(float(environment("SIGNOFF_VTUNE_LO")), float(environment("SIGNOFF_VTUNE_HI")))
     points = runner.conductance(vtunes)
     for vtune, value, carrier in points:

@@ -12,6 +12,7 @@ import tomllib
 import numpy as np
 
 import coremargin
+import varactorloss
 import plainrun
 import vcomeas
 
@@ -266,10 +267,32 @@ def conductance(name, cell, folder):
     return found
 
 
+def tank_deck(cell, folder):
+    """benches/tankq.sp with the varactor loss set on the fingers that cell holds, whatever their names."""
+    with open(TANK_DECK) as handle:
+        lines = handle.read().splitlines()
+    found = varactorloss.fingers(cell)
+    start = lines.index(".control")
+    body = [line for line in lines[:start] if not line.startswith(("xvarloss_", ".include benches/varloss.inc"))]
+    analysis = lines.index("save v(xp) v(xn) v(cp) v(cn)")
+    deck = (body + varactorloss.netlist_lines(found) + [".control"] + varactorloss.step_lines()
+            + varactorloss.apply_lines(found) + lines[analysis:])
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "tankq_fingers.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(deck) + "\n")
+    return path, found
+
+
 def tank(corner, cell, folder):
     extra = [f".param {name}={value}" for name, value in corner["params"].items()]
-    output = plainrun.run(TANK_DECK, corner["process"], corner["vdd"], corner["temp"], folder, extra,
+    deck, found = tank_deck(cell, folder)
+    output = plainrun.run(deck, corner["process"], corner["vdd"], corner["temp"], folder, extra,
                           corner.get("res", "nom"), corner.get("cap", "nom"), (cell,), name="tankq")
+    try:
+        varactorloss.check(output, found, 1)
+    except varactorloss.LossError as error:
+        raise RuntimeError(f"{folder}: {error}")
     values = {}
     for line in output.splitlines():
         fields = line.split()

@@ -94,7 +94,7 @@ X8 xp xn vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 def test_varactor_fingers_are_found_by_their_body(tmp_path):
     path = tmp_path / "core.spice"
     path.write_text(EXTRACTED)
-    assert varactorloss.instances(str(path)) == ["x0", "x7"]
+    assert varactorloss.fingers(str(path)) == [("x0", "p", "xdut.vgp__a_1t3", "xdut.vtune__label9xt59"), ("x7", "n", "xdut.vgn", "vtune")]
 
 
 def test_varactor_fingers_inside_a_wrapper(tmp_path):
@@ -102,33 +102,50 @@ def test_varactor_fingers_inside_a_wrapper(tmp_path):
     path.write_text(EXTRACTED.replace("vco_core", "vco_core_rc") +
                     ".subckt vco_core vdd vss en_b vtune xp xn\nxrc vdd vss en_b vtune xp xn vco_core_rc\n.ends\n")
     assert varactorloss.instances(str(path)) == ["xrc.x0", "xrc.x7"]
+    assert varactorloss.fingers(str(path))[0][2:] == ("xdut.xrc.vgp__a_1t3", "xdut.xrc.vtune__label9xt59")
+    assert varactorloss.fingers(str(path))[1][2:] == ("xdut.xrc.vgn", "vtune")
 
 
-def test_a_netlist_without_varactors_fails(tmp_path):
+@pytest.mark.parametrize("text", [".subckt vco_core a b\nX1 a b a b sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends\n",
+                                  EXTRACTED.replace("X7 vss vgn", "X7 vss vgp"),
+                                  EXTRACTED.replace("X7 vss vgn", "X7 vss vbias")])
+def test_a_netlist_without_both_varactors_fails(tmp_path, text):
     path = tmp_path / "core.spice"
-    path.write_text(".subckt vco_core a b\nX1 a b a b sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends\n")
+    path.write_text(text)
     with pytest.raises(varactorloss.LossError):
-        varactorloss.instances(str(path))
+        varactorloss.fingers(str(path))
+
+
+FOUND = [("x0", "p", "xdut.vgp", "vtune"), ("x7", "n", "xdut.vgn", "vtune")]
+
+
+def test_every_finger_gets_its_side_value():
+    lines = varactorloss.apply_lines(FOUND)
+    assert "alter @m.xdut.x0.msky130_fd_pr__pfet_01v8[rbsb] = $&varloss_rbp" in lines
+    assert "alter @m.xdut.x7.msky130_fd_pr__pfet_01v8[rbpb] = $&varloss_rbn" in lines
+    assert sum(line.startswith("alter @m.") for line in lines) == 10
+    assert lines.index("op") < lines.index("let varloss_rbp = v(varloss_p)")
 
 
 def test_loss_that_did_not_land_fails():
-    names = ["x0", "x7"]
-    value = varactorloss.body_ohm(0.2)
-    log = "".join(f"@m.xdut.{name}.msky130_fd_pr__pfet_01v8[{parameter}] = {value:e}\n"
-                  for name in names for parameter in varactorloss.PARAMETERS)
-    varactorloss.check(log, names, 0.2)
+    log = "varloss_body_ohm = 812.5 809.1\nvarloss_good = 10\n"
+    assert varactorloss.check(log, FOUND, 1) == [(812.5, 809.1)]
+    assert varactorloss.check(log * 2, FOUND, 2) == [(812.5, 809.1)] * 2
     with pytest.raises(varactorloss.LossError):
-        varactorloss.check(log.replace(f"[rbsb] = {value:e}", "[rbsb] = 5.000000e+01", 1), names, 0.2)
+        varactorloss.check(log.replace("good = 10", "good = 9"), FOUND, 1)
     with pytest.raises(varactorloss.LossError):
-        varactorloss.check("\n".join(log.splitlines()[1:]), names, 0.2)
+        varactorloss.check(log, FOUND, 2)
     with pytest.raises(varactorloss.LossError):
-        varactorloss.check(log.replace(f"{value:e}", "nan-ish", 1), names, 0.2)
+        varactorloss.check(log.replace("812.5", "nan-ish"), FOUND, 1)
+    with pytest.raises(varactorloss.LossError):
+        varactorloss.check(log.replace("812.5", "-3"), FOUND, 1)
 
 
 def test_deck_gets_both_losses_at_its_marker():
-    lines = coremargin.deck_lines(coremargin.START_DECK, ["x0"], 0.2, 5)
+    lines = coremargin.deck_lines(coremargin.START_DECK, FOUND, 5)
     at = lines.index(coremargin.MARKER)
     assert lines[at + 1] == "alter @r.xind.r1[resistance] = 6.14"
-    assert f"alter @m.xdut.x0.msky130_fd_pr__pfet_01v8[rbpb] = {varactorloss.BODY_OHM:g}" in lines
-    assert lines.index("tran 2p 170n 0 5p") > at
+    assert "alter @m.xdut.x0.msky130_fd_pr__pfet_01v8[rbpb] = $&varloss_rbp" in lines
+    assert lines.index("tran 2p 170n 0 5p") > lines.index("op") > at
+    assert lines.index("xvarloss_p xdut.vgp vtune varloss_vtr varloss_p varloss") < lines.index(".control")
     assert not any(line.startswith(".include cells/") for line in lines)
