@@ -54,8 +54,8 @@ tran 5p 60n 0 10p
 wrdata imbalance_test.dat v(xdut.xp) v(xdut.xn) v(xdut.tap) v(xdut.vcore)
 destroy all
 
-* correction active from enable; 1200 ns holds the row's 1000 ns and the 100 ns over which the final
-* value must be flat, so that a loop slower than the row is read as missing it
+* correction active from enable; 1500 ns holds the row's 1000 ns and a final window in which a tail at the
+* slowest node's time constant shows, so that a loop slower than the row is read as missing it
 alter vtest dc = 0
 alter ven_dc dc = 0
 alter @ikick[pulse] = [ 0 0 0.2n 20p 20p 100p 1 ]
@@ -88,7 +88,7 @@ echo varloss_body_ohm $&varloss_rbp $&varloss_rbn
 delete all
 
 save v(xdut.xp) v(xdut.xn) v(xdut.body) v(en) v(xdut.tap) v(xdut.vcore)
-tran 5p 1200n 0 10p
+tran 5p 1500n 0 10p
 wrdata imbalance.dat v(xdut.xp) v(xdut.xn) v(xdut.body) v(en) v(xdut.tap) v(xdut.vcore)
 .endc
 .end

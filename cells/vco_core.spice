@@ -14,16 +14,16 @@ xcvp xp vgp sky130_fd_pr__cap_mim_m3_1 w=42 l=42    $ 3.6 pF, three and a half t
 xcvn xn vgn sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 xvp vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=480 mult=480 ad=0.074 as=0.074 pd=0.8 ps=0.8    $ accumulation, source and drain grounded so no channel forms
 xvn vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=480 mult=480 ad=0.074 as=0.074 pd=0.8 ps=0.8
-xrvp vgp vbias vss sky130_fd_pr__res_high_po w=0.35 l=40    $ 40 kohm keeps the bias out of the tank q
-xrvn vgn vbias vss sky130_fd_pr__res_high_po w=0.35 l=40    $ 40 kohm keeps the bias out of the tank q
+xrvp vgp vbias vss sky130_fd_pr__res_high_po w=0.35 l=10    $ 10 kohm settles the gates within about 0.2 us of enable and costs the tank about 0.03 mS
+xrvn vgn vbias vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcdtp vtune vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=26    $ vtune decoupling beside each varactor, for the carrier that the core puts on vtune
 xcdbp vtune vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=9.8
 xcdtn vtune vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=26
 xcdbn vtune vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=9.8
 
 * varactor gate bias
-xrbt vcore vbias vss sky130_fd_pr__res_high_po w=0.35 l=76    $ 0.62 of vcore puts the c-v step mid vtune
-xrbb vbias vss vss sky130_fd_pr__res_high_po w=0.35 l=124
+xrbt vcore vbias vss sky130_fd_pr__res_high_po w=0.35 l=19    $ 0.62 of vcore puts the c-v step mid vtune
+xrbb vbias vss vss sky130_fd_pr__res_high_po w=0.35 l=31
 xcvb vbias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * bank, bit 0

@@ -280,9 +280,13 @@ foreach {side suffix flip} {-1 p sideways 1 n {}} {
     rect metal4 [expr {92.5 * $side}] 193.5 [expr {84.2 * $side}] 201.5
 }
 
-# varactor gate bias resistors, under the same capacitors
+# varactor gate bias resistors, under the same capacitors; a snake of nx 4 extracts 3.77 um short of its
+# segments, and each is placed so that its ends stay on the wires below whatever its length
+proc snake_y {ends segment} {
+    return [expr {$ends + $segment / 2.0 - 1.07}]
+}
 foreach {name x bias_x} {xrvp -70 -71.245 xrvn 70 71.245} {
-    device $name $hipo $x 187 {} l 10.94 nx 4 snake 1 guard 0
+    device $name $hipo $x [snake_y 182.6 3.44] {} l 3.44 nx 4 snake 1 guard 0
     set plate_x [expr {2 * $x - $bias_x}]
     stack $plate_x 182.6 0 3 0.35
     rect metal3 [expr {$plate_x - 0.25}] 182.35 [expr {$plate_x + 0.25}] 184
@@ -326,12 +330,12 @@ device xcvb $mim 60 60 {} w 16 l 16
 rect metal4 59 9.7 61 62
 stack 60 10 2 4
 rect metal3 68.5 55 97 65
-device xrbt $hipo 37 80 {} l 19.94 nx 4 snake 1 guard 0
+device xrbt $hipo 37 [snake_y 71.12 5.69] {} l 5.69 nx 4 snake 1 guard 0
 stack 35.755 71.11 0 5 0.35
 stack 38.245 71.11 0 4 0.35
 rect metal4 38.045 9.7 38.445 73.31
 stack 38.245 10 2 4
-device xrbb $hipo 44 88 {} l 31.94 nx 4 snake 1 guard 0
+device xrbb $hipo 44 [snake_y 73.12 8.69] {} l 8.69 nx 4 snake 1 guard 0
 stack 42.755 73.11 0 4 0.35
 rect metal4 38.045 72.91 42.955 73.31
 stack 45.245 73.11 0 3 0.35

@@ -29,9 +29,11 @@ MARKER = "* tank loss"
 # ind_ct's series resistance in each half gives q 10 at 2.44 GHz
 COIL_Q10_OHM = 3.07
 
-# the carrier is looked for between these, in 20 MHz steps
+# the carrier is looked for between these, in 40 MHz steps, over vtune in STEP steps (RC_STEP on the resistive
+# extraction, whose ac points cost seconds each and whose held loss makes the lowest vtune the worst)
 SPAN = (1.6e9, 3.4e9)
 STEP = 0.1
+RC_STEP = 0.2
 
 ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                     r"no such command|unable to open|^undefined parameter|too (few|many) parameters for subcircuit|cannot open|"
@@ -170,7 +172,7 @@ class Runner:
 
     def conductance(self, vtunes, name="coremargin"):
         """Net conductance across xp and xn at the resonance, and the resonance, at each vtune (one run)."""
-        points = int(round((SPAN[1] - SPAN[0]) / 20e6)) + 1
+        points = int(round((SPAN[1] - SPAN[0]) / 40e6)) + 1
         control = []
         for index, vtune in enumerate(vtunes):
             loss = varactorloss.apply_lines(self.fingers) if self.held is None else []
@@ -261,7 +263,7 @@ def bench_rcmargin():
     held = varactorloss.worst_body_ohm(environment("SIGNOFF_CORNER"), float(environment("SIGNOFF_TEMP")))
     runner = signoff_runner(held)
     vcomeas.emit("varactor_body_ohm", held)
-    vtunes = tune_points(float(environment("SIGNOFF_VTUNE_LO")), float(environment("SIGNOFF_VTUNE_HI")))
+    vtunes = tune_points(float(environment("SIGNOFF_VTUNE_LO")), float(environment("SIGNOFF_VTUNE_HI")), RC_STEP)
     points = runner.conductance(vtunes)
     for vtune, value, carrier in points:
         vcomeas.emit(f"g_mv{round(vtune * 1000)}_ms", value * 1e3)
