@@ -30,5 +30,5 @@ xddiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xdc2c ib_c2c ib_c2c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * xcore's varactor loss, set in .control by the loop and clampstep benches; loopdc reads dc levels only
-xvarloss_p xcore.vgp vtune varloss_vtr varloss_p varloss
-xvarloss_n xcore.vgn vtune varloss_vtr varloss_n varloss
+xvarloss_p xcore.vgp vtune varloss_vtr varloss_p varloss swing={0.38 * vdd}
+xvarloss_n xcore.vgn vtune varloss_vtr varloss_n varloss swing={0.38 * vdd}

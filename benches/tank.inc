@@ -7,5 +7,5 @@
 xdut vdd 0 en test band1 band0 vtune out_p out_n atb1 atb0 codrift_vco_carrier
 
 * varactor loss, set in each deck's .control
-xvarloss_p xdut.xcore.vgp vtune varloss_vtr varloss_p varloss
-xvarloss_n xdut.xcore.vgn vtune varloss_vtr varloss_n varloss
+xvarloss_p xdut.xcore.vgp vtune varloss_vtr varloss_p varloss swing={0.38 * vdd}
+xvarloss_n xdut.xcore.vgn vtune varloss_vtr varloss_n varloss swing={0.38 * vdd}

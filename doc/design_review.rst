@@ -3,12 +3,13 @@ Design review
 
 The plan was reviewed before any circuit existed, once by reviewers who had only the specification,
 the plan and the locked limits (R1 to R19), and again by a second reading of the plan (C1 to C5).
-After the first schematic it was reviewed a third time (R20 to R26), and after the drawn blocks
-again (R27 to R45), with probe decks run outside the project. Each row gives the failing case,
+After the first schematic it was reviewed a third time (R20 to R26), after the drawn blocks
+again (R27 to R45), with probe decks run outside the project, and a fourth time for the drawn
+core's tank loss and the checks (R54 to R70). Each row gives the failing case,
 its severity (S serious, m minor), what was done and the test or run that covers it. Where a part
 is not built yet the row says so and the item stands in signoff/pending. Figures of rows R1 to C5
 are from the schematic and the CI run of commit 0687fdb, except those of R2, R3, R4 and C5, which
-name today's figures. Figures of rows R20 to R45 are from the CI run named in the README, with
+name today's figures. Figures of rows R20 to R70 are from the CI run named in the README, with
 vco_core and sdc_loop extracted, and from the make targets named in the last column.
 
 .. list-table::
@@ -255,11 +256,11 @@ vco_core and sdc_loop extracted, and from the make targets named in the last col
      - S
      - Every via stack was one cut a level, 12 to 15 ohm from each port to the devices, and the drawn
        core did not start at ss once its wire resistance was extracted.
-     - Open. Via arrays counted against an estimated current per cut, wide straps, short trunks and
-       metal 5 over the tank trunks bring each port to 4.6 to 7.5 ohm, and the core starts at tt on
-       Magic's resistive extraction (0.64 ns) but not at ss, where the tank's remaining wiring loss
-       is spread over the trunks, the varactor gates and the bank nodes (design failures, Core still
-       without start-up at ss on its wire resistance). Listed as rcstart in signoff/pending.
+     - Fixed for start-up with the coil at Q 10. Via arrays counted against the kit's current per cut,
+       wide straps, short trunks and metal 5 over the tank trunks bring each port to 4.6 to 7.5 ohm.
+       With the pair scaled up (R70) and the varactors drawn again (R55, R57) the core starts on its
+       resistive extraction at ss and tt (doc/rcstart.rst). The margin with twice the coil's loss is
+       open (R54).
      - ``make rcstart`` (doc/rcstart.rst); cut counts in doc/layout.rst
    * - R32
      - S

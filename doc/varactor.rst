@@ -141,9 +141,16 @@ and temperature. Its first comment lines give the two netlist lines and the bloc
 a bench copies. The block reads every value back and quits before the analysis when one did not land, so
 that such a run prints no figures.
 
-corestart and tankq carry the loss. corestart takes it at the enabled core's operating point (the dc
-value of its enable source), where the gates sit at their settled bias, so the start-up runs with the
-loss of vtune_lo at the varactor's largest capacitance. tankq takes it where the disabled core rests.
+Every bench that carries the tank carries the loss: corestart, startmargin and the varactor bench of
+vco_core's configuration, and function, startup, testexit, tuning, kvco, tempco, imbalance, loop,
+clampstep, noise and the model's decks of the macro's. Each takes it at the enabled core's operating
+point, where the gates sit at their settled bias, and sets it again after every reset and at every
+vtune or temperature that it steps to. The loop bench sets one pair of values, taken on its closed-loop
+core, on all three of its cores. startmargin and rcstart's decks, written by scripts/coremargin.py for
+netlists whose fingers Magic names, set each finger's resistors by name (scripts/varactorloss.py).
+startup_margin_rc, on Magic's resistive extraction with its 960 fingers, holds every finger's
+resistors at the model's largest value, the one at the c-v step's peak, over its whole vtune sweep,
+because setting them at each vtune costs about a minute a point there.
 
 scripts/mergefingers.py gives a merged device its schematic name when one schematic device matches its
 model, width, length and nets, so that the same ``@m.xdut.xvp`` path reaches schematic and extraction.

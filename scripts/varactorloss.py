@@ -65,10 +65,8 @@ def fingers(netlist, top="vco_core", deck="xdut"):
         found = []
         for instance, nodes, model in cells[cell]:
             if model == MODEL and len(nodes) == 4 and net(nodes[3]) == "vtune":
-                side = SIDES.get(net(nodes[1]))
-                if side is None:
-                    raise LossError(f"{netlist}: varactor finger {instance} has its gate on {nodes[1]}")
-                found.append((prefix + instance, side, seen(nodes[1]), seen(nodes[3])))
+                gate = outside[nodes[1]] if nodes[1] in outside else prefix + net(nodes[1])
+                found.append((prefix + instance, gate, seen(nodes[1]), seen(nodes[3])))
             elif model in cells and depth < 4:
                 found += walk(model, f"{prefix}{instance}.", depth + 1, dict(zip(ports[model], map(seen, nodes))))
         return found
@@ -76,9 +74,19 @@ def fingers(netlist, top="vco_core", deck="xdut"):
     found = walk(top, "", 0, {port: port for port in ports[top]})
     if not found:
         raise LossError(f"{netlist}: no varactor finger ({MODEL} with its body on vtune)")
-    if {side for _, side, _, _ in found} != {"p", "n"}:
-        raise LossError(f"{netlist}: varactor fingers on one side only")
-    return found
+    # a gate net that Magic left unlabelled takes the side that the labelled one leaves
+    gates = sorted({gate for _, gate, _, _ in found})
+    if len(gates) != 2:
+        raise LossError(f"{netlist}: varactor gates on {len(gates)} nets, not 2")
+    sides = {gate: SIDES.get(net(gate.rsplit(".", 1)[-1])) for gate in gates}
+    known = [side for side in sides.values() if side]
+    if len(set(known)) != len(known):
+        raise LossError(f"{netlist}: both varactor gate nets are {known[0]}")
+    spare = [side for side in "pn" if side not in known]
+    for gate in gates:
+        if sides[gate] is None:
+            sides[gate] = spare.pop(0)
+    return [(instance, sides[gate], gate_node, well) for instance, gate, gate_node, well in found]
 
 
 def instances(netlist, top="vco_core"):

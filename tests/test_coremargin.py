@@ -108,7 +108,7 @@ def test_varactor_fingers_inside_a_wrapper(tmp_path):
 
 @pytest.mark.parametrize("text", [".subckt vco_core a b\nX1 a b a b sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends\n",
                                   EXTRACTED.replace("X7 vss vgn", "X7 vss vgp"),
-                                  EXTRACTED.replace("X7 vss vgn", "X7 vss vbias")])
+                                  EXTRACTED.replace("X7 vss vgn", "X7 vss vbias").replace(".ends", "X9 vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.5\n.ends")])
 def test_a_netlist_without_both_varactors_fails(tmp_path, text):
     path = tmp_path / "core.spice"
     path.write_text(text)
@@ -117,6 +117,14 @@ def test_a_netlist_without_both_varactors_fails(tmp_path, text):
 
 
 FOUND = [("x0", "p", "xdut.vgp", "vtune"), ("x7", "n", "xdut.vgn", "vtune")]
+
+
+def test_an_unlabelled_gate_net_takes_the_other_side(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(EXTRACTED.replace("X7 vss vgn", "X7 vss a_8237_40403.t98"))
+    assert [finger[1] for finger in varactorloss.fingers(str(path))] == ["p", "n"]
+    path.write_text(EXTRACTED.replace("X7 vss vgn", "X7 vss a_8237_40403.t98").replace("vgp__a_1t3", "a_1.t3"))
+    assert sorted(finger[1] for finger in varactorloss.fingers(str(path))) == ["n", "p"]
 
 
 def test_every_finger_gets_its_side_value():

@@ -120,3 +120,28 @@ def test_read_back_allows_the_digits_that_substitution_keeps():
     # $&name hands alter six significant digits, so a read back within 1e-6 fails on most values
     block = varactor.include_text()
     assert "lt 1e-4)" in block and "lt 1e-6)" not in block
+
+
+def test_swing_average_without_swing_is_the_value_at_the_bias():
+    volts = np.array([-0.5, 0.25, 0.9])
+    assert np.allclose(varactor.body_resistor_swing(volts, 0.0, "tt", 27), varactor.body_resistor(volts, "tt", 27))
+
+
+def test_swing_spreads_the_peak_into_accumulation():
+    grid = np.linspace(-1.0, 1.5, 501)
+    still = varactor.body_resistor(grid, "tt", 27)
+    swung = varactor.body_resistor_swing(grid, 0.68, "tt", 27)
+    assert 0.3 * still.max() < swung.max() < 0.6 * still.max()
+    assert swung[-1] > 1.1 * still[-1]
+
+
+@pytest.mark.parametrize("amplitude", [-0.1, float("nan")])
+def test_swing_amplitude_must_be_a_number_not_below_zero(amplitude):
+    with pytest.raises(varactor.VaractorError):
+        varactor.body_resistor_swing(0.2, amplitude, "tt", 27)
+
+
+def test_include_averages_over_the_phases():
+    text = varactor.include_text()
+    assert ".subckt varloss gate well vtr rb swing=0" in text
+    assert text.count("swing * ") == 4 * varactor.PHASES
