@@ -200,6 +200,55 @@ Resistive netlist too large to simulate
    resistive extraction 45,857 resistors, 34,000 of them on vss. The ring's contacts are now 2 um
    groups every 10 um and the bridge's via2 in 12 columns, which halves the netlist.
 
+Tank loss and start-up margin
+-----------------------------
+
+No start-up at ss with the coil at Q 5
+   With the coil's series resistance doubled the capacitance-only core did not start at ss, 1.62 V,
+   -40 C, vtune 0.2 V, band 11, and on Magic's resistive extraction its net conductance across xp and
+   xn was +1.91 mS with the coil at Q 5. MP and MN were scaled up together by a quarter (41 and 10
+   fingers), which kept the tap's balance and brought the resistive figure to +1.07 mS with a
+   stand-in varactor loss (doc/attempts/startup_margin_1.rst). With the loss model of the redrawn
+   varactor carried instead, the capacitance-only core again does not start at ss from vtune 0.2 V
+   with the coil at Q 5, and the resistive extraction reads +1.14 mS there
+   (doc/attempts/startup_margin_2.rst). Not mended; both rows stand in signoff/pending.
+
+Bands low after the varactors were drawn again
+   The redrawn varactor's 960 gate heads and their bars add 255 fF from each gate to vtune and 141 fF
+   to vss, against 41 and 67 fF before. That fixed capacitance behind the coupling MIMs narrowed every
+   band from about 11% to 8 to 9% and moved the bands 65 to 135 MHz down, so band 00 reached only
+   2431 MHz at tt. The fixed MIMs were trimmed at one step from 23.29 and 19.69 um to 20.34 and
+   16.1 um square, keeping their difference, which restores coverage margins of 51, 61 and 49 MHz at
+   tt, ss and ff.
+
+Kvco bent by the loss at the bias point
+   Set at each vtune from the DC gate-to-well voltage, the loss model's peak at the c-v step lowered
+   the varactors' effective capacitance over a narrow span of vtune, and Kvco at tt fell to 59 MHz/V
+   between 0.8 and 0.9 V against 241 MHz/V a step below, a ratio of 4.11. The gates of an oscillating
+   core swing by about 0.38 of the supply, so the benches where the core oscillates now take the
+   loss averaged over that swing (benches/varloss.inc), and only the start-up benches, whose gates do
+   not swing yet, take it at the bias point. The ratio is 1.76.
+
+Loop not settled after the varactors were drawn again
+   At vtune 0.9 V the redrawn varactor's gates sit at its c-v step, where the carrier follows their
+   bias most. Their bias settles with a time constant of 0.6 to 0.8 us, and at tt the body still had
+   a tail of 7.3 mV to go at the end of the 1.2 us closed-loop run, so loop_startup gave no figure.
+   The gate resistors were shortened from 40 to 10 kohm and the bias divider from 76 and 124 um to 19
+   and 31 um, which settles the gates four times faster, and the closed-loop run lasts 1.5 us. The
+   body then settles in 569 ns at tt.
+
+Resistive margin too slow with the loss set at every vtune
+   Setting the varactor loss at each vtune on the resistive extraction's 960 fingers took about a
+   minute a point, and the startup_margin_rc bench did not finish in 10 minutes. It now holds every
+   finger at the loss model's largest value, the c-v step's peak, over the whole sweep, which is the
+   worst bias for every point, and steps vtune by 0.2 V and the frequency by 40 MHz (1.4 minutes a
+   corner; a 10 MHz grid read the same conductance within 0.001 mS).
+
+Loss probe on a port
+   The first start-up margin deck put the loss probe's well on xdut.vtune, which is no node of the
+   merged netlist because vtune is a port there. The node floated and the operating point failed.
+   The probes now name a port of the core by the deck's own net.
+
 Carrier path
 ------------
 
