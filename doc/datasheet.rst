@@ -11,11 +11,14 @@ Design
 
 Core
    One pfet_01v8_lvt (MP, 164 um by 0.35 um) and one nfet_01v8_lvt (MN, 35.5 um by 0.15 um) are
-   cross-coupled across a center-tapped inductor of 4 nH and Q 10. MP's source sits on vcore, the
-   output of a PMOS enable header, and MN's source on vss, so both devices carry the same 2.84 mA
-   at tt (``make osctap``, vtune 0.9 V, body 0.2 V) and the core draws its current once. MN sits in a deep n-well and its p-well is the body pin.
-   The tank is tuned by two pfet_01v8 accumulation varactors, coupled to the tank through 3.6 pF MIM
-   capacitors with their gates biased at 0.62 of vcore, and by a binary bank of cap_mim_m3_1
+   cross-coupled across a center-tapped inductor of 4 nH and Q 10 at 2.44 GHz (two halves of 1.333 nH
+   coupled with k 0.5, each with 3.07 ohm in series). MP's source sits on vcore, the
+   output of a PMOS enable header, and MN's source on vss, so both devices carry the same current
+   and the core draws it once (2.84 mA at tt, vtune 0.9 V, body 0.2 V, from ``make osctap`` before
+   both devices were widened by a quarter; not taken again). MN sits in a deep n-well and its p-well is the body pin.
+   The tank is tuned by two pfet_01v8 accumulation varactors of 480 short fingers, coupled to the
+   tank through 3.6 pF MIM capacitors with their gates biased at 0.62 of vcore through 10 kohm, and
+   by a binary bank of cap_mim_m3_1
    capacitors (120 fF and 240 fF a side) behind NMOS series switches. Code 00 is the highest band
    and each bit adds its weight of bank capacitance. The inductor is a lumped model outside the
    drawn core.
@@ -118,15 +121,17 @@ Modes
 Results
 -------
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit f396863
-(2026-12-25), repeated on commits f4014a8 and a0bb12d with the same figures, which runs ``signoff run`` on every configuration at tt (1.8 V, 27 C), ss (1.62 V,
+The figures below come from one run of ``.ci/run`` on a clean clone of commit eb59e49
+(2026-12-25), which runs ``signoff run`` on every configuration at tt (1.8 V, 27 C), ss (1.62 V,
 -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). vco_core and sdc_loop are simulated as
-extracted (capacitance only, parallel fingers merged one finger wide) and every other block from
-its schematic. A dash marks a row that the specification states at the typical corner only. The
-imbalance and body rows take the nominal run and 8 fixed-seed mismatch samples at each corner, and
-the body's settling and peaks are read in runs that last until the body is flat within 1 mV over
-100 ns. The specification's rows come first. The README's table gives, beside each figure, the
-figure of the earlier run on commit 96a2e88 where it differs.
+extracted (capacitance only, parallel fingers merged one finger wide), with the varactors' loss
+model carried in every bench that carries the tank, and every other block from its schematic. The
+net conductance row runs on signoff's extraction of vco_core with wire resistance. A dash marks a
+row that the specification states at the typical corner only. The imbalance and body rows take the
+nominal run and 8 fixed-seed mismatch samples at each corner, and the body's settling and peaks are
+read in runs that last until the body is flat within 1 mV over 100 ns with no tail left at a 0.8 us
+time constant. The specification's rows come first. The README's table gives, beside each figure,
+the figure of the earlier run on commit f396863 where it differs.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +157,7 @@ figure of the earlier run on commit 96a2e88 where it differs.
      - at most 150
      - ns
      - 1.2
-     - 3.5
+     - 2.3
      - 1.0
      - extracted core
      - met
@@ -160,30 +165,30 @@ figure of the earlier run on commit 96a2e88 where it differs.
      - at most 150
      - ns
      - 1.2
-     - 2.5
+     - 2.1
      - 1.0
      - extracted core
      - met
    * - Band coverage margin, best code
      - at least 0
      - MHz
-     - 89.8 (00)
-     - 44.3 (00)
-     - 82.3 (01)
+     - 52.5
+     - 55.2
+     - 45.3
      - extracted core
      - met
    * - Swing imbalance, loop closed
      - at most 10
      - %
-     - 2.59 to 2.67
-     - 2.81 to 3.02
-     - 2.01 to 2.05
+     - 1.51 to 1.64
+     - 1.69 to 1.87
+     - 0.79 to 0.84
      - extracted core and loop
      - met
    * - Kvco ratio, vtune 0.4 to 1.4 V
      - at most 4
      -
-     - 1.34
+     - 1.76
      - -
      - -
      - extracted core
@@ -191,15 +196,15 @@ figure of the earlier run on commit 96a2e88 where it differs.
    * - Frequency drift, -40 to 85 C, vtune 0.9 V
      - at most 2
      - %
-     - 1.81
+     - 1.30
      - -
      - -
      - extracted core
-     - met
+     - met, 0.70 points of margin
    * - Power, oscillating and dividing
      - at most 11
      - mW
-     - 9.31
+     - 10.13
      - -
      - -
      - extracted core
@@ -207,40 +212,40 @@ figure of the earlier run on commit 96a2e88 where it differs.
    * - Model against transistors, vtune 0.4, 0.9, 1.4 V
      - at most 1
      - %
-     - 0.60
-     - 0.27
-     - 1.04
+     - 0.999
+     - 0.49
+     - 1.65
      - model against extracted core and loop
-     - missed at ff, listed
+     - missed at ff (listed)
    * - Phase noise at 1 MHz, Leeson estimate from .noise and Q 10
      - at most -115 (stretch)
      - dBc/Hz
-     - -125.2
-     - -125.9
-     - -124.8
+     - -124.7
+     - -125.3
+     - -124.4
      - extracted core
      - met, an estimate
    * - Loop phase margin, lower of atb open and loaded
      - at least 60
      - deg
-     - 135
+     - no crossing
      - no crossing
      - no crossing
      - extracted core and loop
-     - open, out of reach at ss and ff (three attempts)
-   * - Body settled within 5 mV of a final value flat within 1 mV, from enable
+     - open, out of reach at ss and ff (three attempts), no crossing at tt
+   * - Body settled within 5 mV of a final value with no tail left, from enable
      - at most 1000
      - ns
-     - 723
-     - 486
-     - 313
+     - 604
+     - 476
+     - 348
      - extracted core and loop
      - met
    * - Body with the tap at the supply
      - at most 0.40
      - V
      - 0.318
-     - 0.257
+     - 0.258
      - 0.387
      - extracted loop
      - met
@@ -284,9 +289,17 @@ figure of the earlier run on commit 96a2e88 where it differs.
      - -
      - routed on sky130hd
      - met
+   * - Core start-up, vco_core alone, body at 0 V, band 11, vtune_lo
+     - at most 150
+     - ns
+     - 0.34
+     - 0.71
+     - 0.27
+     - extracted core
+     - met
 
-The project's own rows, judged in the same run, guard the loop's window, the band plan, the clamp
-and the start-up of the drawn blocks.
+The project's own rows, judged in the same run, guard the loop's window, the band plan, the clamp,
+the start-up margin and the varactor's loss.
 
 .. list-table::
    :header-rows: 1
@@ -303,27 +316,27 @@ and the start-up of the drawn blocks.
    * - Smallest band step, vtune 0.9 V
      - 1.5 to 4
      - %
-     - 2.15
-     - 2.34
-     - 1.96
+     - 2.23
+     - 2.46
+     - 2.00
      - model
-     - met
+     - met (project row)
    * - Settled body
      - 0.12 to 0.30
      - V
-     - 0.206 to 0.261
-     - 0.050 to 0.056
-     - 0.288 to 0.298
+     - 0.174 to 0.230
+     - 0.049 to 0.056
+     - 0.281 to 0.296
      - extracted core and loop
-     - open at ss
+     - open at ss (project row)
    * - Tap low-pass pole over loop crossing, atb open
      - at least 4
      -
-     - 10.1
+     - no crossing
      - no crossing
      - no crossing
      - extracted loop
-     - open
+     - open (project row)
    * - Supply current, en low
      - at most 10
      - uA
@@ -331,7 +344,7 @@ and the start-up of the drawn blocks.
      - 3.7
      - 6.8
      - extracted core and loop
-     - met
+     - met (project row)
    * - div16 edges with a dead core
      - 0
      -
@@ -339,7 +352,7 @@ and the start-up of the drawn blocks.
      - 0
      - 0
      - schematic
-     - met
+     - met (project row)
    * - Clamp step, second overshoot over the first
      - at most 0.2
      -
@@ -347,55 +360,99 @@ and the start-up of the drawn blocks.
      - 0.12
      - 0.00
      - extracted loop
-     - met
+     - met (project row)
    * - Body peak from enable, imbalance / startup, until the body is flat
      - at most 0.40
      - V
-     - 0.207 to 0.262 / 0.248
-     - 0.051 to 0.057 / 0.058
-     - 0.291 to 0.302 / 0.296
+     - 0.176 to 0.232 / not read
+     - 0.051 to 0.057 / 0.060
+     - 0.283 to 0.300 / 0.294
      - extracted core and loop
-     - met
+     - met; startup not read at tt (listed)
    * - Body peak after leaving test mode, until the body is flat
      - at most 0.40
      - V
-     - 0.232
-     - 0.054
-     - 0.295
+     - 0.193
+     - 0.053
+     - 0.292
      - extracted core and loop
-     - met
+     - met (project row)
    * - Clamp current at the loop's rest over the OTA's output current
      - at most 1
      - %
      - 0.003
-     - -
-     - -
+     - (0.000)
+     - (8.27)
      - extracted core and loop
-     - met
-   * - Core start-up, body at 0 V, band 11, vtune_lo (vco_core)
+     - met (project row at tt); ss and ff printed only
+   * - Start-up with the coil at Q 5, varactor loss carried, worst of three vtune points
      - at most 150
      - ns
-     - 0.34
-     - 1.16
-     - 0.27
+     - 0.35
+     - 4.55
+     - 0.28
      - extracted core
-     - met
+     - met (project row, new)
+   * - Net negative conductance across the tank, resistive extraction, coil at Q 5, varactor loss at its peak
+     - at least 0.3
+     - mS
+     - 0.43
+     - -1.14
+     - 0.85
+     - resistive extraction of the core
+     - missed at ss (project row, new, listed)
+   * - Varactor loss carried against its model, over vtune
+     - at most 10
+     - %
+     - 1.1
+     - 3.5
+     - 3.7
+     - one varactor, schematic form
+     - met (project row, new)
+   * - Loss model's form against cap_var_lvt's own resistance
+     - at most 20
+     - %
+     - 0.15
+     - 1.65
+     - 1.60
+     - kit varactor
+     - met (project row, new)
+   * - Lowest varactor Q at 2.44 GHz over vtune
+     - at least 4 (stretch)
+     -
+     - 4.64
+     - 4.58
+     - 5.15
+     - one varactor, loss model
+     - met, an estimate
    * - Loop clamp and reach, tap at the supply (sdc_loop)
      - 0.20 to 0.40
      - V
      - 0.318
-     - 0.257
+     - 0.258
      - 0.387
      - extracted loop
      - met
 
-The settled carrier in band 01 at vtune 0.9 V is 2395.2, 2344.1 and 2451.1 MHz at tt, ss and ff
-(the model bench's transistor runs), and Kvco runs from 177 to 238 MHz/V over vtune 0.4 to 1.4 V
-at tt. The tap lies +5.5 to +7.1 mV from half of vcore in test mode and -1.3 to +0.5 mV with the
-loop closed at tt, and the DC loop gain with the oscillating core is +1.6, -20.7 and -36.2 dB at
-tt, ss and ff. On Magic's resistive extraction the core starts at tt in 0.64 ns but not at ss
-(``make rcstart``, doc/rcstart.rst). The rows still open stand in signoff/pending with their best
-figures, and the three attempts at the loop rows are recorded in doc/attempts.
+The carrier at vtune 0.9 V in band 01 is 2438.2, 2415.7 and 2467.3 MHz at tt, ss and ff (the model
+bench's transistor runs), and Kvco runs from 117 to 206 MHz/V over vtune 0.4 to 1.4 V at tt. The tap
+lies +3.3 to +4.6 mV from half of vcore in test mode and -1.4 to -0.5 mV with the loop closed at tt,
+and the DC loop gain with the oscillating core is -0.05, -31.7 and -39.4 dB at tt, ss and ff. On
+Magic's resistive extraction, with the coil at Q 10 and the varactor loss carried, the core starts
+at ss and tt (``make rcstart``, doc/rcstart.rst). The rows still open stand in signoff/pending with
+their best figures, and the attempts at the loop rows and at the start-up margin are recorded in
+doc/attempts.
+
+Varactor
+--------
+
+Each tank node carries a pfet_01v8 accumulation varactor of 480 fingers of w 0.5 um and l 0.5 um,
+coupled through a 3.6 pF MIM and biased at 0.62 of vcore through 10 kohm. Its C and Q at 2.44 GHz
+over vtune at tt, with the loss model carried, are drawn below beside the kit's cap_var_lvt of the
+same gate area (``make varactor-record``, doc/varactor_record.rst). The lowest Q is 4.6 at tt, near
+the c-v step, against 2.9 for cap_var_lvt.
+
+.. image:: img/varactor.png
 
 Self-test
 ---------

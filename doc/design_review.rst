@@ -350,3 +350,136 @@ vco_core and sdc_loop extracted, and from the make targets named in the last col
      - Fixed. They run at reltol 1e-4 and start from the enabled DC point with a kick where no enable
        edge is needed, or run until the body is flat. osctap and the loop band were taken again.
      - imbalance, startup, testexit and loop benches; ``make osctap``, ``make loopband``
+   * - R54
+     - S
+     - The core's start-up margin at ss is thin and the drawn wiring takes it. With the coil at Q 5 the
+       capacitance-only core started at ss but not at Q 5, and on Magic's resistive extraction its net
+       conductance across xp and xn was +0.10 mS.
+     - Open in part. MP and MN were scaled up together by a quarter (R70), the varactors drawn again
+       (R55) and the fixed MIMs trimmed, and two project rows hold the margin with the coil at Q 5 and
+       the varactor loss carried. startup_margin (start-up from enable at both vtune ends and at the
+       vtune of the highest loss) is met at every corner, 4.55 ns at ss. startup_margin_rc (net
+       conductance on the resistive extraction, at most -0.3 mS) is met at tt (-0.45 mS) and ff
+       (-0.87 mS) and missed at ss (+1.14 mS), listed in signoff/pending with
+       doc/attempts/startup_margin_1.rst and _2.rst.
+     - project rows startup_margin and startup_margin_rc; ``make rcstart``
+   * - R55
+     - S
+     - The varactors' n-well path, 46 to 71 ohm a varactor by hand, is the tank's largest loss, and no
+       simulation showed it.
+     - Fixed in the drawing. Each varactor is ten rows of 48 fingers of w 0.5 um and l 0.5 um with n+
+       tap strips along both sides of every row, strapped to the vtune bus. The loss model of the
+       drawing (doc/varactor.rst) gives 2.2 ohm in depletion, 6 ohm at vtune 0.2 V and 23 ohm at the
+       c-v step at tt, against 82, 340 and 1540 ohm for the first drawing in the same form. The loss is
+       carried by the body resistors (R67), not by an element in the cell.
+     - varactor bench (project rows varactor_loss_carried and varactor_kit_check)
+   * - R56
+     - S
+     - The kit's fixed 50 ohm body network per instance makes a schematic of nf 48 and an extraction
+       of 48 fingers different devices.
+     - Fixed. The schematic writes each varactor as m fingers of nf 1 (w 0.5, m 480), as the merged
+       extraction does, and the merge gives each merged device its schematic name.
+     - tests/test_merge_equivalence.py; tests/test_mergefingers.py
+   * - R57
+     - S
+     - Each varactor gate was fed from one end through one contact, 8 to 11 ohm a side.
+     - Fixed in part. Both ends of every gate are contacted and tied to the plate. A gate of 0.5 um
+       holds one contact at each end, so the several contacts that a longer gate would take are not
+       drawn; the model puts the gate contacts at 0.15 ohm a varactor.
+     - ``make rcstart`` (doc/rcstart.rst)
+   * - R58
+     - m
+     - The vcore decoupling sits about 100 um from the pair.
+     - Open. The space within 20 um of the pair is taken by the metal 4 straps and the trunks. The
+       0.4 pF that fits is worth 0.03 mS of net conductance at ss and 20 pF would be worth 0.13 mS
+       (ac runs on the resistive extraction), so it was not drawn.
+     - startup_margin_rc
+   * - R59
+     - m
+     - Magic gives one varactor finger the whole vss p+ area, a false 0.7 pF junction from vss to
+       vtune.
+     - Fixed. The merge gives a terminal that carries a net's tap area one finger's drawn geometry and
+       refuses a junction larger than one finger can draw. It also caught three such junctions in
+       sdc_loop.
+     - tests/test_mergefingers.py
+   * - R60
+     - S
+     - A wrong-sign loop and a hold that never releases passed loop_startup.
+     - Fixed. settle_time refuses a body that never moved 20 mV from its start, and the loop bench
+       prints no figure for an operating point with positive loop feedback. On copies, the swapped
+       OTA inputs gave "loop feedback is positive at dc" and no loop_startup figure, and a hold tied
+       off gave "never moved: 9.76 mV". The DC loop gain row comes with the loop's rework.
+     - loop bench; loop_startup
+   * - R61
+     - m
+     - The 1 mV over 100 ns rule passes a slow tail, and two body peaks were read in the runs' last
+       samples.
+     - Fixed. Flatness is also judged against a time constant of 0.8 us, the varactor bias's largest,
+       and a peak in a run's last window is refused unless that window is flat. The varactor bias now
+       settles four times faster (10 kohm gate resistors, divider of 19 and 31 um), and the
+       closed-loop imbalance run lasts 1.5 us. The body peak after a test-mode exit is read again at every corner;
+       the start-up run's is still not read at tt, where its 1 us run ends with a tail of 4.3 mV (listed).
+     - loop_startup; body-peak rows
+   * - R62
+     - m
+     - clamp_rest is a tt-only row, and at ff the loop rests on the clamp's knee.
+     - Done. The README prints the ss and ff figures beside the row with the reason.
+     - loop bench
+   * - R63
+     - m
+     - The merge equivalence test allowed 4.4 mV at the tap, passed a merge that writes mult=1 and had
+       no bank-off case; the bank fault patch no longer applied cleanly.
+     - Fixed. The tap's offset from half of vcore is compared within 0.1 mV, a bank-off case is added,
+       each set's count is checked as m and mult, and the patch applies cleanly.
+     - tests/test_merge_equivalence.py; fault bank1_cap_half
+   * - R64
+     - m
+     - MP's drain strap landed on 0.55 um of its bar, and the layout record used an estimated current
+       per cut.
+     - Fixed. The strap lands across the whole bar, and the record counts cuts against the currents of
+       the kit's technology LEF (via3 0.48 mA).
+     - doc/layout.rst
+   * - R65
+     - m
+     - The benches drive vtune through 1 kohm with no capacitor, so the core puts carrier on vtune.
+     - Fixed on chip. 1.2 pF of MIM from vtune to vss sits beside the varactors, because an off-chip
+       loop filter does not hold vtune down at 2.4 GHz.
+     - function bench
+   * - R66
+     - S
+     - The varactor bias follows vcore, whose planned 60 mV drift would take the temperature drift
+       past its 2% row.
+     - Open; it is closed with the regulated core supply (architecture, Core supply). The README
+       prints the drift beside its margin.
+     - tempco row
+   * - R67
+     - S
+     - Writing the varactor as wider instances to borrow the body network changes its C-V curve.
+     - Fixed. The fingers stay m fingers of nf 1 and every bench that carries the tank sets their five
+       body resistors with alter to the model's value at its bias. A bench whose alter does not land
+       prints no figure, so its rows fail.
+     - every bench that carries the tank
+   * - R68
+     - S
+     - A fixed resistance misses the loss's dependence on bias, whose worst point is the c-v step.
+     - Fixed. The loss model has the form of the kit's cap_var_lvt equations and meets that device's
+       own series resistance within 20% (262 against 244 ohm in depletion, 352 against 347 in
+       accumulation, 1622 against 1582 at the peak). startup_margin also starts the core at the vtune
+       of the highest loss, and the varactor bench prints Q over vtune beside cap_var_lvt.
+     - varactor bench; startup_margin
+   * - R69
+     - S
+     - Doubling the coil's resistance is not twice the tank's loss, and a row on the capacitance-only
+       extraction does not see the wiring.
+     - Done. startup_margin_rc runs in CI on signoff's resistive extraction of vco_core
+       (configuration vco_core_rc), with the varactor loss held at its worst bias. It is missed at ss
+       (R54).
+     - startup_margin_rc
+   * - R70
+     - S
+     - Scaling MP alone moves the tap beyond the body's reach, and the levers have ceilings.
+     - MP and MN were scaled together by a quarter (41 and 10 fingers), within the 28% ceiling; the
+       test-mode tap at tt moved from +5.5 to +7.1 mV to +3.7 mV. The larger pair lowers the
+       oscillating core's lever, and the loop at tt lost its unity-gain crossing (-0.05 dB, listed
+       under loop_phase_margin). A 5 nH coil was weighed by ac runs only (R54) and is not drawn.
+     - startup_margin; imbalance bench

@@ -209,9 +209,11 @@ No start-up at ss with the coil at Q 5
    xn was +1.91 mS with the coil at Q 5. MP and MN were scaled up together by a quarter (41 and 10
    fingers), which kept the tap's balance and brought the resistive figure to +1.07 mS with a
    stand-in varactor loss (doc/attempts/startup_margin_1.rst). With the loss model of the redrawn
-   varactor carried instead, the capacitance-only core again does not start at ss from vtune 0.2 V
-   with the coil at Q 5, and the resistive extraction reads +1.14 mS there
-   (doc/attempts/startup_margin_2.rst). Not mended; both rows stand in signoff/pending.
+   varactor carried instead, the capacitance-only core again did not start at ss from vtune 0.2 V
+   with the coil at Q 5 until the fixed MIMs were trimmed for the new drawing, which raised the ss
+   carrier from 2.04 to 2.16 GHz. startup_margin is now met (4.55 ns at ss), but the resistive
+   extraction still reads +1.14 mS at ss against the -0.3 mS of startup_margin_rc
+   (doc/attempts/startup_margin_2.rst). Not mended; that row stands in signoff/pending.
 
 Bands low after the varactors were drawn again
    The redrawn varactor's 960 gate heads and their bars add 255 fF from each gate to vtune and 141 fF

@@ -47,11 +47,15 @@ Every gate is contacted at both ends. The two gate bars of each row run on metal
 the coupling capacitor's bottom plate on each side of the MIM, on metal 3 strips along the plate's
 margins, since via2 must keep 0.1 um off the MIM itself.
 
-The fixed MIMs are 23.29 and 19.69 um square. They were 23.87 and 20.38 um, which kept each tank
-node's capacitance within 0.03% of the first drawing's, until MP and MN were scaled up together from
-33 and 8 fingers to 41 and 10. The larger pair lowered the carrier by about 1.3% at vtune_lo, and the
-trim takes an equal area (about 28 um2) off both capacitors, so that the bands stay in place and the
-split between the nodes moves little (the closed loop's swing imbalance at tt is 1.71%, against 2.6% before).
+The fixed MIMs are 20.34 and 16.1 um square, each placed so that its inner and bottom edges, where
+its straps and legs land, stay where they were. They were 23.87 and 20.38 um in the first drawing,
+and 23.29 and 19.69 um after MP and MN were scaled up together from 33 and 8 fingers to 41 and 10,
+which lowered the carrier by about 1.3% at vtune_lo. The redrawn varactors' gate heads then lowered
+every band by 65 to 135 MHz, and the second trim takes about 260 fF off both capacitors alike, so that
+the split between the nodes holds (the closed loop's swing imbalance at tt is 1.51 to 1.64%).
+
+The varactor gate bias resistors are snakes of four segments, each placed so that its end contacts
+stay on the wires below whatever its length: 10 um for each gate, 19 and 31 um for the divider.
 
 Pins
 ----

@@ -313,7 +313,7 @@ def capacitance_only(names):
         handle.write(result.stdout + result.stderr)
     found = {}
     for name in names:
-        match = re.search(rf"corestart {name}: startup_ns=([0-9.eE+-]+)", result.stdout)
+        match = re.search(rf"corestart {name}: .*?startup_ns=([0-9.eE+-]+)", result.stdout)
         if not match:
             raise RuntimeError(f"signoff sim gave no start-up at {name}, see {FOLDER}/capacitance.log")
         found[name] = float(match.group(1))

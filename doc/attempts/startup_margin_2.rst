@@ -17,23 +17,27 @@ drawing's gate fringe capacitance (about 0.4 pF on each gate).
      - ss
      - ff
    * - startup_margin, coil at Q 5, capacitance-only extraction (ns)
-     - {SM_TT}
-     - no start at vtune 0.2 V
-     - {SM_FF}
+     - 0.35
+     - 4.55
+     - 0.28
    * - startup_margin_rc, net conductance, loss held at its peak (mS)
-     - {RC_TT}
-     - {RC_SS}
-     - {RC_FF}
+     - -0.45
+     - +1.14
+     - -0.87
 
 On the resistive extraction at ss, with the attempt 1 stand-in, the new drawing read +0.60 mS against
 +1.07 mS for the first drawing, so the gate and well wiring of the new drawing is worth about 0.5 mS.
-The loss model then adds more than that back: with the model's loss at the bench's bias the
-capacitance-only core at ss no longer starts from enable with the coil at Q 5 at vtune 0.2 V, where
-the varactors' capacitance is largest, and the resistive extraction reads a positive net conductance
-at the low vtune end.
+The loss model then adds about as much back. Before the fixed MIMs were trimmed the capacitance-only
+core at ss did not start from enable at vtune 0.2 V with the coil at Q 5, and the resistive extraction
+read +1.48 mS. The trim raised the ss carrier from 2.04 to 2.16 GHz, where the coil's parallel
+resistance is higher, and with the faster gate bias startup_margin is met at every corner (4.55 ns at
+ss, vtune 0.2 V, 0.74 Vpp over the last 10 ns of the run, against -0.19 mS of net conductance on the
+capacitance-only extraction at the c-v step). The figures above are of the final state
+(``signoff sim signoff/vco_core.toml startmargin`` and ``signoff sim signoff/vco_core_rc.toml
+rcmargin``, each at tt, ss and ff).
 
-Why the rows are still missed
------------------------------
+Why startup_margin_rc is still missed
+-------------------------------------
 
 At ss the pair has about 4% of gm left below the plan's ceiling, and the varactor's own loss, which no
 simulation carried before, is now the largest single loss of the tank at low vtune. The remaining

@@ -62,96 +62,99 @@ carries the other pins, and its benches load div16 with 50 fF in place of the lo
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit f396863 (2026-12-25,
-empty HOME). Two more runs, on commit f4014a8 (after changes to the documents and signoff/pending
-only) and on commit a0bb12d (the last, after a change to how the loop band sweep reads a run),
-gave the same figures in every row and ended with SIGNOFF OPEN for signoff/vco.toml and SIGNOFF
-PASS for the two drawn blocks. vco_core and sdc_loop are simulated as drawn: Magic's
-extraction with capacitance only, with the parallel fingers of each device written as one instance of one finger's width with
-the finger count as m and as the kit's mult, each finger's junctions kept on their own nets
+The figures below come from one run of `.ci/run` on a clean clone of commit eb59e49 (2026-12-25,
+empty HOME), which ended with SIGNOFF OPEN for signoff/vco.toml and signoff/vco_core_rc.toml, each
+failing only rows listed in signoff/pending, and SIGNOFF PASS for vco_core and sdc_loop. vco_core
+and sdc_loop are simulated as drawn: Magic's extraction with capacitance only, with the parallel
+fingers of each device written as one instance of one finger's width with the finger count as m and
+as the kit's mult and its schematic name, each finger's junctions from its own drawn geometry
 (scripts/mergefingers.py). The tests hold this merged netlist to the unmerged extraction at the DC
-point and in a short transient. Every other block is simulated from its schematic. The Source
-column says which figures that makes extracted and which come from the model or the logic. A dash
-marks a row that the specification states at the typical corner only. The imbalance and body rows
-take the nominal run and 8 fixed-seed mismatch samples at each corner.
+point and in a short transient. Every other block is simulated from its schematic. Every bench that
+carries the tank sets the varactors' loss from their loss model (doc/varactor.rst). The Source column
+says which figures that makes extracted and which come from the model or the logic. A dash marks a
+row that the specification states at the typical corner only. The imbalance and body rows take the
+nominal run and 8 fixed-seed mismatch samples at each corner.
 
-The last column gives the figure of the earlier run on commit 96a2e88 wherever it differs. Between
-the two runs the finger merge was corrected (it had written each device at the summed width of its
-fingers, which the kit's wrappers model as another device), vco_core was drawn again with via
-arrays, edge pins and trimmed fixed capacitors, and the loop's rows were made to read a settled
-loop: the body's settling and its peaks are now read in runs that last until the body is flat
-within 1 mV over 100 ns (1.2 us for the imbalance runs, 1 us for the start-up runs), from whole
-carrier cycles, at reltol 1e-4. The body peak of the start-up runs moved most (0.009 to 0.248 V at
-tt), because the old runs ended while the start-up hold still grounded the body. The model's
-agreement at ff moved from 0.90 to 1.04%, over the specification's 1%, and is listed in
-signoff/pending. The datasheet (doc/datasheet.rst) carries the same table.
+The last column gives the figure of the CI run of commit f396863 wherever it differs. Between the
+two runs the varactors were drawn again as short fingers with n+ taps along every row and their loss
+model carried in every bench, MP and MN were scaled up together by a quarter for start-up with twice
+the coil's loss, the fixed MIMs were trimmed for the new varactors, the varactor gate bias was made
+four times faster, the closed-loop imbalance runs grew from 1.2 to 1.5 us, and settling is judged
+against a tail at the slowest node's time constant (the design review, R54 to R70). The loop at tt
+lost its unity-gain crossing (DC loop gain -0.05 dB against +1.6 dB), so its phase margin and pole
+spacing are no longer measured at any corner. The datasheet (doc/datasheet.rst) carries the same table.
 
-| Figure | Limit | Unit | tt | ss | ff | Source | Status | Before (96a2e88) |
+| Figure | Limit | Unit | tt | ss | ff | Source | Status | Before (f396863) |
 |---|---|---|---|---|---|---|---|---|
 | Divide ratio, carrier over div16 | 15.9 to 16.1 |  | 16.00 | 16.00 | 16.00 | extracted core and loop | met | same |
-| Start-up to 400 mVpp, vtune_lo | at most 150 | ns | 1.2 | 3.5 | 1.0 | extracted core | met | tt 1.1; ss 5.6 |
-| Start-up to 400 mVpp, vtune_hi | at most 150 | ns | 1.2 | 2.5 | 1.0 | extracted core | met | tt 1.1; ff 0.9 |
-| Band coverage margin, best code | at least 0 | MHz | 89.8 (00) | 44.3 (00) | 82.3 (01) | extracted core | met | tt 54.0 (00); ss 49.7 (00); ff 63.8 (10) |
-| Swing imbalance, loop closed | at most 10 | % | 2.59 to 2.67 | 2.81 to 3.02 | 2.01 to 2.05 | extracted core and loop | met | tt 2.80 to 2.84; ss 2.77 to 2.87; ff 2.38 to 2.42 |
-| Kvco ratio, vtune 0.4 to 1.4 V | at most 4 |  | 1.34 | - | - | extracted core | met | tt 1.45 |
-| Frequency drift, -40 to 85 C, vtune 0.9 V | at most 2 | % | 1.81 | - | - | extracted core | met | tt 1.49 |
-| Power, oscillating and dividing | at most 11 | mW | 9.31 | - | - | extracted core | met | tt 9.65 |
-| Model against transistors, vtune 0.4, 0.9, 1.4 V | at most 1 | % | 0.60 | 0.27 | 1.04 | model against extracted core and loop | missed at ff (listed) | tt 0.51; ss 0.32; ff 0.90 |
-| Phase noise at 1 MHz, Leeson estimate from .noise and Q 10 | at most -115 (stretch) | dBc/Hz | -125.2 | -125.9 | -124.8 | extracted core | met, an estimate | tt -124.5; ss -124.9; ff -124.0 |
-| Loop phase margin, lower of atb open and loaded | at least 60 | deg | 135 | no crossing | no crossing | extracted core and loop | open, out of reach at ss and ff (three attempts) | tt 142 |
-| Body settled within 5 mV of a final value flat within 1 mV, from enable | at most 1000 | ns | 723 | 486 | 313 | extracted core and loop | met | tt 539; ss 492; ff 311 |
-| Body with the tap at the supply | at most 0.40 | V | 0.318 | 0.257 | 0.387 | extracted loop | met | ff 0.392 |
+| Start-up to 400 mVpp, vtune_lo | at most 150 | ns | 1.2 | 2.3 | 1.0 | extracted core | met | ss 3.5 |
+| Start-up to 400 mVpp, vtune_hi | at most 150 | ns | 1.2 | 2.1 | 1.0 | extracted core | met | ss 2.5 |
+| Band coverage margin, best code | at least 0 | MHz | 52.5 | 55.2 | 45.3 | extracted core | met | tt 89.8; ss 44.3; ff 82.3 |
+| Swing imbalance, loop closed | at most 10 | % | 1.51 to 1.64 | 1.69 to 1.87 | 0.79 to 0.84 | extracted core and loop | met | tt 2.59 to 2.67; ss 2.81 to 3.02; ff 2.01 to 2.05 |
+| Kvco ratio, vtune 0.4 to 1.4 V | at most 4 |  | 1.76 | - | - | extracted core | met | 1.34 |
+| Frequency drift, -40 to 85 C, vtune 0.9 V | at most 2 | % | 1.30 | - | - | extracted core | met, 0.70 points of margin | 1.81 |
+| Power, oscillating and dividing | at most 11 | mW | 10.13 | - | - | extracted core | met | 9.31 |
+| Model against transistors, vtune 0.4, 0.9, 1.4 V | at most 1 | % | 0.999 | 0.49 | 1.65 | model against extracted core and loop | missed at ff (listed) | tt 0.60; ss 0.27; ff 1.04 |
+| Phase noise at 1 MHz, Leeson estimate from .noise and Q 10 | at most -115 (stretch) | dBc/Hz | -124.7 | -125.3 | -124.4 | extracted core | met, an estimate | tt -125.2; ss -125.9; ff -124.8 |
+| Loop phase margin, lower of atb open and loaded | at least 60 | deg | no crossing | no crossing | no crossing | extracted core and loop | open, out of reach at ss and ff (three attempts), no crossing at tt | tt 135 |
+| Body settled within 5 mV of a final value with no tail left, from enable | at most 1000 | ns | 604 | 476 | 348 | extracted core and loop | met | tt 723; ss 486; ff 313 |
+| Body with the tap at the supply | at most 0.40 | V | 0.318 | 0.258 | 0.387 | extracted loop | met | same |
 | Body in test mode | at most 10 | mV | 0.000 | 0.000 | 0.000 | extracted loop | met | same |
 | Self-test bench, failed checks | 0 |  | 0 | - | - | RTL in Icarus | met | same |
 | Self-test reset, unknown outputs | 0 |  | 0 | - | - | RTL in Icarus | met | same |
 | Self-test slack, slow and fast library corners, 5% derate | at least 0 | ns | 0.125 and 0.070 | - | - | routed on sky130hd | met | same |
 | Self-test routing and design-rule violations | 0 |  | 0 | - | - | routed on sky130hd | met | same |
-| Smallest band step, vtune 0.9 V | 1.5 to 4 | % | 2.15 | 2.34 | 1.96 | model | met (project row) | tt 2.19; ss 2.39; ff 2.00 |
-| Settled body | 0.12 to 0.30 | V | 0.206 to 0.261 | 0.050 to 0.056 | 0.288 to 0.298 | extracted core and loop | open at ss (project row) | tt 0.164 to 0.234; ss 0.046 to 0.054; ff 0.287 to 0.300 |
-| Tap low-pass pole over loop crossing, atb open | at least 4 |  | 10.1 | no crossing | no crossing | extracted loop | open (project row) | tt 11.3 |
+| Smallest band step, vtune 0.9 V | 1.5 to 4 | % | 2.23 | 2.46 | 2.00 | model | met (project row) | tt 2.15; ss 2.34; ff 1.96 |
+| Settled body | 0.12 to 0.30 | V | 0.174 to 0.230 | 0.049 to 0.056 | 0.281 to 0.296 | extracted core and loop | open at ss (project row) | tt 0.206 to 0.261; ss 0.050 to 0.056; ff 0.288 to 0.298 |
+| Tap low-pass pole over loop crossing, atb open | at least 4 |  | no crossing | no crossing | no crossing | extracted loop | open (project row) | tt 10.1 |
 | Supply current, en low | at most 10 | uA | 4.4 | 3.7 | 6.8 | extracted core and loop | met (project row) | same |
 | div16 edges with a dead core | 0 |  | 0 | 0 | 0 | schematic | met (project row) | same |
-| Clamp step, second overshoot over the first | at most 0.2 |  | 0.00 | 0.12 | 0.00 | extracted loop | met (project row) | ss 0.14 |
-| Body peak from enable, imbalance / startup, until the body is flat | at most 0.40 | V | 0.207 to 0.262 / 0.248 | 0.051 to 0.057 / 0.058 | 0.291 to 0.302 / 0.296 | extracted core and loop | met (project rows) | tt 0.236 / 0.009; ss 0.054 / 0.002; ff 0.304 / 0.096 |
-| Body peak after leaving test mode, until the body is flat | at most 0.40 | V | 0.232 | 0.054 | 0.295 | extracted core and loop | met (project row) | tt 0.172; ss 0.015; ff 0.293 |
-| Clamp current at the loop's rest over the OTA's output current | at most 1 | % | 0.003 | (0.000) | (8.54) | extracted core and loop | met (project row at tt, new); ss and ff printed only | new row |
+| Clamp step, second overshoot over the first | at most 0.2 |  | 0.00 | 0.12 | 0.00 | extracted loop | met (project row) | same |
+| Body peak from enable, imbalance / startup, until the body is flat | at most 0.40 | V | 0.176 to 0.232 / not read | 0.051 to 0.057 / 0.060 | 0.283 to 0.300 / 0.294 | extracted core and loop | met; startup not read at tt (listed) | tt 0.207 to 0.262 / 0.248; ss 0.051 to 0.057 / 0.058; ff 0.291 to 0.302 / 0.296 |
+| Body peak after leaving test mode, until the body is flat | at most 0.40 | V | 0.193 | 0.053 | 0.292 | extracted core and loop | met (project row) | tt 0.232; ss 0.054; ff 0.295 |
+| Clamp current at the loop's rest over the OTA's output current | at most 1 | % | 0.003 | (0.000) | (8.27) | extracted core and loop | met (project row at tt); ss and ff printed only | same at tt |
+| Core start-up, vco_core alone, body at 0 V, band 11, vtune_lo | at most 150 | ns | 0.34 | 0.71 | 0.27 | extracted core | met | ss 1.16 |
+| Start-up with the coil at Q 5, varactor loss carried, worst of three vtune points | at most 150 | ns | 0.35 | 4.55 | 0.28 | extracted core | met (project row, new) | new row |
+| Net negative conductance across the tank, resistive extraction, coil at Q 5, varactor loss at its peak | at least 0.3 | mS | 0.43 | -1.14 | 0.85 | resistive extraction of the core | missed at ss (project row, new, listed) | new row |
+| Varactor loss carried against its model, over vtune | at most 10 | % | 1.1 | 3.5 | 3.7 | one varactor, schematic form | met (project row, new) | new row |
+| Loss model's form against cap_var_lvt's own resistance | at most 20 | % | 0.15 | 1.65 | 1.60 | kit varactor | met (project row, new) | new row |
+| Lowest varactor Q at 2.44 GHz over vtune | at least 4 (stretch) |  | 4.64 | 4.58 | 5.15 | one varactor, loss model | met, an estimate | new row |
 
-Printed beside the rows, from the same run: the swing imbalance in test mode is 2.79 to 2.90,
-2.90 to 3.06 and 2.16 to 2.30% at tt, ss and ff. The tap lies +5.5 to +7.1 mV from half of vcore
-in test mode and -1.3 to +0.5 mV with the loop closed at tt, -14.0 to -12.2 and -15.7 to -14.1 mV
-at ss, and +17.7 to +19.1 and +11.2 to +12.6 mV at ff. The mismatch samples settle within 637 to
-792 ns at tt. The DC loop gain with the oscillating core is +1.6, -20.7 and -36.2 dB, and at the
-loop's rest at tt the OTA's mirror carries 58.6 uA and the clamp 1.8 nA. Kvco runs from 177 to
-238 MHz/V over vtune 0.4 to 1.4 V at tt, and the settled carrier in band 01 at vtune 0.9 V is
-2395.2, 2344.1 and 2451.1 MHz at tt, ss and ff.
+Printed beside the rows, from the same run: the swing imbalance in test mode is 1.65 to 1.78,
+1.69 to 1.77 and 1.01 to 1.09% at tt, ss and ff. The tap lies +3.3 to +4.6 mV from half of vcore
+in test mode and -1.4 to -0.5 mV with the loop closed at tt, -14.4 to -12.9 and -16.1 to -14.7 mV
+at ss, and +14.1 to +15.4 and +8.1 to +9.3 mV at ff. The mismatch samples settle within 540 to
+745 ns at tt. The DC loop gain with the oscillating core is -0.05, -31.7 and -39.4 dB, and at the
+loop's rest at tt the OTA's mirror carries 58.6 uA and the clamp 1.5 nA. Kvco runs from 117 to
+206 MHz/V over vtune 0.4 to 1.4 V at tt (177 to 238 MHz/V before) and is 176 MHz/V at 0.9 V. The
+temperature drift of 1.30% leaves 0.70 points of the 2% row, against 0.19 points before.
 
 The clamp row is stated at tt alone, because the loop is centred on the typical corner. Its ss and
-ff figures, in parentheses, come from the loop bench run alone at those corners (`signoff sim
-signoff/vco.toml loop`) on the corrected junction areas of the finger merge (see Layout). At ss the
-body rests at 0.046 V and the clamp carries nothing. At ff the loop is out of its window and rests
-on the clamp's knee: body 0.296 V, clamp 8.18 uA against the mirror's 87.6 uA. The merge of the
-earlier run, which gave one varactor finger the substrate ring's junction (about 0.7 pF from vss to
-vtune), read 0.295 V, 6.91 uA, 88.2 uA and 7.26% there.
+ff figures, in parentheses, come from the same run's loop bench. At ss the body rests at 0.042 V
+and the clamp carries nothing. At ff the loop is out of its window and rests on the clamp's knee:
+body 0.296 V, clamp 7.9 uA against the mirror's 87.8 uA.
 
 The drawn blocks sign off in their own configurations: signoff/vco_core.toml (core start-up with
-the body at 0 V, band 11, vtune_lo: 0.34, 1.16 and 0.27 ns at tt, ss and ff) and
-signoff/sdc_loop.toml (body with the tap at the supply, at most 0.40 V and at least 0.20 V: 0.318,
-0.257 and 0.387 V), both with zero DRC errors in KLayout's deck and Magic's rules and an LVS match,
-and each with its planted faults caught: a p-well tap of MN left off and the deep n-well's tie to
-vdd left off, both caught by LVS of vco_core, and the OTA's inputs swapped in sdc_loop, caught by
-its reach row. The two faults of
-signoff/vco.toml (a bit-1 bank capacitor at half its size, caught by the band step row, and the
-self-test's upper limit compared the wrong way, caught by the self-test bench) are caught in the
-same run. Outside CI, `make rcstart` finds that the core starts at tt on its resistive extraction
-but not at ss (see Layout).
+the body at 0 V, band 11, vtune_lo, the start-up margin with the coil at Q 5 and the varactor bench)
+and signoff/sdc_loop.toml (body with the tap at the supply, at most 0.40 V and at least 0.20 V),
+both with zero DRC errors in KLayout's deck and Magic's rules and an LVS match, and each with its
+planted faults caught: a p-well tap of MN left off and the deep n-well's tie to vdd left off, both
+caught by LVS of vco_core, and the OTA's inputs swapped in sdc_loop, caught by its reach row.
+signoff/vco_core_rc.toml simulates signoff's own extraction of vco_core with wire resistance for
+the net conductance row. The two faults of signoff/vco.toml (a bit-1 bank capacitor at half its
+size, caught by the band step row, and the self-test's upper limit compared the wrong way, caught by
+the self-test bench) are caught in the same run. Outside CI, `make rcstart` finds that the core
+starts at ss and tt on its resistive extraction with the coil at Q 10 (see Layout).
 
-The core draws 2.84 mA at tt, 27 C, vtune 0.9 V with its body at 0.2 V (doc/osctap.rst). The
-correction loop is centred on the typical corner: at tt, 27 C it brings the tap from about +6 mV to
-within about 1 mV of half of vcore, with the body near the middle of its window. The oscillating
-core moves its tap by only 0.022 to 0.042 V per volt of body (doc/osctap.rst), so at ss and ff the
-tap's own offset lies beyond what the body window can correct and the body rests at a window end
-with no loop gain. The three attempts at the phase-margin row are recorded in doc/attempts, and the
-band of temperature and supply over which the loop holds at tt is in doc/loopband.rst.
+The core drew 2.84 mA at tt, 27 C, vtune 0.9 V with its body at 0.2 V before MP and MN were scaled up
+by a quarter (doc/osctap.rst, not taken again); the macro now draws 10.13 mW at tt. The correction
+loop is centred on the typical corner: at tt, 27 C it brings the tap from about +4 mV to within
+about 1.5 mV of half of vcore, with the body near the middle of its window. The oscillating core
+moves its tap by only 0.02 to 0.04 V per volt of body (0.023 at tt in the loop bench), so at ss and
+ff the tap's own offset lies beyond what the body window can correct and the body rests at a window
+end with no loop gain, and at tt the loop's gain is now about 0 dB. The three attempts at the
+phase-margin row are recorded in doc/attempts, and the band of temperature and supply over which the
+loop held at tt before the scaling is in doc/loopband.rst.
 
 ![loop band at tt](doc/img/loopband.png)
 
@@ -167,45 +170,43 @@ taken with the earlier finger merge and the first drawing of vco_core and have n
 
 ### CPU time
 
-Each bench is one single-threaded ngspice run per corner and sample, or one command. The times
-below are the CPU times (user and system) of each ngspice process during the CI run of f396863,
-sampled from /proc every 3 s, on eight cores with up to eight runs in parallel.
+Each bench is one single-threaded ngspice run per corner and sample, or one command. The table
+gives, for the CI run of eb59e49, the sum over each bench's runs of the wall time from the run's
+deck to its last output, on eight cores with up to ten single-threaded runs at a time (CI's eight
+and the two of `make rcstart`), so each figure is about a quarter above the CPU time that the runs
+would take on a quiet machine.
 
-| Bench | Runs in CI | CPU time of the tt run (s) | Sum over its runs (min) |
-|---|---|---|---|
-| function | 3 | 115 | 5.8 |
-| startup | 3 (1 us, both vtune ends) | 267 | 12.9 |
-| testexit | 3 | 122 | 5.8 |
-| tuning | 3 | 53 | 2.7 |
-| kvco | 1 | 64 | 1.1 |
-| tempco | 1 | 11 | 0.2 |
-| imbalance | 27 (nominal and 8 samples a corner, 1.2 us closed loop) | 155 | 70.5 |
-| loop | 3 | 11 | 0.5 |
-| loopdc | 3, and 3 in signoff/sdc_loop.toml | 1 | 0.3 |
-| clampstep | 3 | 8 | 0.4 |
-| noise | 3 | 10 | 0.5 |
-| deadcore | 3 | 19 | 1.0 |
-| model | 3 (7 ngspice runs each) | 31 | 11.1 |
-| corestart | 3, in signoff/vco_core.toml | 45 | 2.3 |
-| selftest | 1 | about 1 | under 0.1 |
-| flow | 1 (OpenROAD on two threads) | about 65 | 1.1 |
+| Bench | Runs in CI | Sum over its runs (min) |
+|---|---|---|
+| imbalance | 27 (nominal and 8 samples a corner, 1.5 us closed loop) | 157.6 |
+| startup | 3 (1 us, both vtune ends) | 23.9 |
+| testexit | 3 | 9.7 |
+| model | 3 (7 ngspice runs each) | 8.0 |
+| function | 3 | 7.9 |
+| tuning | 3 | 4.3 |
+| rcmargin | 3, in signoff/vco_core_rc.toml | 4.1 |
+| startmargin | 3, in signoff/vco_core.toml | 2.8 |
+| flow | 1 (OpenROAD on two threads) | 1.9 |
+| kvco | 1 | 1.5 |
+| clampstep, loop, deadcore, noise, tempco, loopdc | 3 each (tempco 1) | 5.2 |
+| corestart, varactor | 3 each, in signoff/vco_core.toml | 1.1 |
+| loopdc | 3, in signoff/sdc_loop.toml | 0.9 |
+| selftest | 1 | under 0.1 |
 
-The whole CI run, with the tests, the layouts, their extraction, DRC, LVS, the three
-configurations and their planted faults, took 19.6 minutes of wall time and 121 minutes of CPU
-time (user and system, measured with `/usr/bin/time -v`) on eight cores, while two niced ngspice
-runs of `make rcstart` shared the machine, 18.8 minutes and 118 minutes on f4014a8, beside two
-niced start-up runs of 40 ns, and 18.1 minutes and 116 minutes on a0bb12d, the last clean-clone
-run, beside one single-threaded bench run of about seven minutes. On two cores it would take about 65 minutes. The
-imbalance samples are 58% of it. The earlier run on commit 96a2e88 took 81 minutes of CPU time on
-another machine; since then the closed-loop imbalance runs grew from 600 ns to 1.2 us and the start-up runs from
-170 ns to 1 us, so that each reads a settled loop. Outside CI, on checkouts of 2026-12-25: `make rcstart` took 56 and 69 minutes of wall
-time for its ss and tt runs (two at a time, niced beside CI), `make model-record` and `make
-loopband` about 20 minutes each, and `make osctap` about 7 minutes, all on checkout 6bcce1e or
-later. On earlier checkouts `make crossings` took 17 minutes of CPU time, `make tuningcurves` 63
-minutes and `make loopgain` 14 s on checkout 9d07968, `make skew` about 7 minutes on checkout
-9fb379b, and `make stmacro` 14.7 minutes on checkout 96a2e88. Without the merged fingers the drawn
-core alone carries 214 transistor fingers against the schematic's 12 transistors, and the function
-bench did not finish in 10 minutes on an earlier drawing.
+The whole CI run, with the tests, the layouts, their extraction, DRC, LVS, the four
+configurations and their planted faults, took 36.6 minutes of wall time and 205 minutes of CPU
+time (user and system, measured with `/usr/bin/time -v`) on eight cores, while the two ngspice runs
+of `make rcstart` shared the machine. That is over the 150 CPU-minutes that CI is held to. Against
+the 116 to 121 minutes of the runs on f396863 and a0bb12d, the closed-loop imbalance runs grew from
+1.2 to 1.5 us, so that the loop shows no tail at the slowest node's time constant, and the runs that
+carry the varactor loss model take longer per simulated microsecond. On two cores it would take
+about 110 minutes of wall time. Outside CI, on checkout eb59e49 and with CI on the machine, `make
+rcstart` took about 45 minutes of wall time for its ss and tt runs, two at a time. On earlier
+checkouts `make model-record` and `make loopband` took about 20 minutes each, `make osctap` about 7
+minutes, `make crossings` 17 minutes of CPU time, `make tuningcurves` 63 minutes, `make loopgain`
+14 s, `make skew` about 7 minutes and `make stmacro` 14.7 minutes. Without the merged fingers the
+drawn core alone carries several hundred transistor fingers against the schematic's 12 transistors,
+and the function bench did not finish in 10 minutes on an earlier drawing.
 
 ## Layout
 
@@ -213,7 +214,7 @@ vco_core and sdc_loop are drawn by layout/vco_core.tcl and layout/sdc_loop.tcl, 
 place the kit's own device generators and draw every wire by hand, with a few shared drawing
 procedures in layout/draw.tcl. `make layout` writes build/gds/*.gds, `make extract` extracts them
 through `signoff extract` and merges their fingers, and `make layout-png` draws the pictures below
-with layout/snapshot.py (drawing layers only; drawn on checkout a0bb12d, whose layout scripts are
+with layout/snapshot.py (drawing layers only; vco_core drawn on checkout eb59e49, whose layout scripts are
 those of the CI runs in Results). No GDS or extraction output is committed.
 
 ![vco_core layout](doc/img/vco_core_layout.png)
@@ -249,22 +250,25 @@ reference MIMs with the clamp string fill the right-hand side. A vss ring on met
 round the cell, the pins on metal 3 leave through the top edge and those on metal 4 through the
 left edge.
 
-Extraction adds about 0.3 pF to each tank node, most of it the coupling MIMs' bottom plates, the
-varactor gate wiring and the trunks, so the fixed tank MIMs are trimmed for the drawn core (23.29
-and 19.69 um square, with MP and MN at 41 and 10 fingers). `make rcstart` extracts the core with
-the wire resistance of the nets that carry the tank's current, runs its start-up at ss and tt on
-that netlist with the coil at Q 10 (about 8 minutes a corner), outside CI, and writes the record
-Start-up on the resistive extraction (doc/rcstart.rst) with the core's net conductance at Q 10 and
-Q 5 beside it. On checkout 386749e the core starts in 8.3 ns at ss and 0.36 ns at tt on that
-netlist. It did not start at ss before MP and MN were scaled up together (checkout f396863), where
-the disabled core's Q at 2.44 GHz is 31 against 111 with capacitance only, with the loss spread over
-the tank trunks, the varactor gates and the bank nodes (doc/failures.rst).
+Each varactor lies under its coupling capacitor as ten rows of 48 fingers of w 0.5 um and l 0.5 um,
+with n+ tap strips along both sides of every row strapped to the vtune bus, every gate contacted at
+both ends and tied to its plate, and 1.2 pF of vtune decoupling beside it (doc/varactor.rst, with
+the loss model that the benches carry). The gate heads add about 0.4 pF to each varactor gate, and
+extraction adds about 0.3 pF more to each tank node, so the fixed tank MIMs are trimmed for the drawn
+core (20.34 and 16.1 um square, with MP and MN at 41 and 10 fingers). `make rcstart` extracts the
+core with the wire resistance of the nets that carry the tank's current, runs its start-up at ss and
+tt on that netlist with the coil at Q 10 and the varactor loss carried, outside CI, and writes the
+record Start-up on the resistive extraction (doc/rcstart.rst) with the core's net conductance at
+Q 10 and Q 5 beside it. The core starts on that netlist at ss and tt. It did not start at ss before
+MP and MN were scaled up together (checkout f396863), where the disabled core's Q at 2.44 GHz was 31
+against 111 with capacitance only, with the loss spread over the tank trunks, the varactor gates and
+the bank nodes (doc/failures.rst).
 
 CI holds the start-up margin in two rows of vco_core with the coil's Q lowered to 5 and the
 varactor loss carried: startup_margin (start-up from enable on the capacitance-only extraction at
 both vtune ends and at the vtune of the highest net conductance) and startup_margin_rc (the net
-conductance on sign-off's resistive extraction, signoff/vco_core_rc.toml). The second is missed at
-ss and stands in signoff/pending.
+conductance on sign-off's resistive extraction, signoff/vco_core_rc.toml, with the loss held at its
+peak). The first is met at every corner. The second is missed at ss and stands in signoff/pending.
 
 ## Setting up and running
 
@@ -289,7 +293,7 @@ the sign-off of signoff/vco.toml, and CI (`.ci/run`) runs every configuration. `
 CORNER=ss` runs one bench at one corner. `make selftest` runs the self-test logic's testbench and
 reset test in Icarus, and `make flow` takes the logic through the OpenROAD flow on sky130hd. The
 sweeps and records kept outside CI, whose results are in doc/, are `make tapsweep`, `make osctap`,
-`make loopband`, `make crossings`, `make skew`, `make cv`, `make bankstress`, `make tuningcurves`,
+`make loopband`, `make crossings`, `make skew`, `make cv`, `make varactor-record` (the varactor's C and Q over vtune and its picture), `make bankstress`, `make tuningcurves`,
 `make loopgain`, `make model-record`, `make rcstart` (the core's start-up on its resistive
 extraction), `make selftest-cases` (the self-test cases from the model),
 `make selftest-gates` (the reset test on the flow's netlist, after `make flow`) and
