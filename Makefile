@@ -73,7 +73,7 @@ varactor-record: setup
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) scripts/varactor_record.py
 
-# start-up, net conductance and tank q on magic's resistive extraction of the tank's nets; about 8 minutes a corner
+# start-up, net conductance and tank q on magic's resistive extraction of the tank's nets; about 80 minutes of wall time for ss and tt, two at a time
 rcstart: setup build/gds/vco_core.gds build/extracted/vco_core.merged.spice
 	$(PYTHON) scripts/rcstart.py
 

@@ -200,8 +200,9 @@ of `make rcstart` shared the machine. That is over the 150 CPU-minutes that CI i
 the 116 to 121 minutes of the runs on f396863 and a0bb12d, the closed-loop imbalance runs grew from
 1.2 to 1.5 us, so that the loop shows no tail at the slowest node's time constant, and the runs that
 carry the varactor loss model take longer per simulated microsecond. On two cores it would take
-about 110 minutes of wall time. Outside CI, on checkout eb59e49 and with CI on the machine, `make
-rcstart` took about 45 minutes of wall time for its ss and tt runs, two at a time. On earlier
+about 110 minutes of wall time. Outside CI, on checkout 7ab096a and with CI on the machine for part of
+the run, `make rcstart` took 80 minutes of wall time and 117 CPU-minutes for its ss and tt runs, two
+at a time, about 40 minutes of it each start-up transient. On earlier
 checkouts `make model-record` and `make loopband` took about 20 minutes each, `make osctap` about 7
 minutes, `make crossings` 17 minutes of CPU time, `make tuningcurves` 63 minutes, `make loopgain`
 14 s, `make skew` about 7 minutes and `make stmacro` 14.7 minutes. Without the merged fingers the
@@ -259,7 +260,8 @@ core (20.34 and 16.1 um square, with MP and MN at 41 and 10 fingers). `make rcst
 core with the wire resistance of the nets that carry the tank's current, runs its start-up at ss and
 tt on that netlist with the coil at Q 10 and the varactor loss carried, outside CI, and writes the
 record Start-up on the resistive extraction (doc/rcstart.rst) with the core's net conductance at
-Q 10 and Q 5 beside it. The core starts on that netlist at ss and tt. It did not start at ss before
+Q 10 and Q 5 beside it. The core starts on that netlist in 3.55 ns at ss and 0.36 ns at tt, where its
+net conductance is -0.95 and -2.93 mS with the coil at Q 10 (+1.52 and -0.90 mS at Q 5, checkout 7ab096a). It did not start at ss before
 MP and MN were scaled up together (checkout f396863), where the disabled core's Q at 2.44 GHz was 31
 against 111 with capacitance only, with the loss spread over the tank trunks, the varactor gates and
 the bank nodes (doc/failures.rst).
