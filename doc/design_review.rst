@@ -359,8 +359,8 @@ vco_core and sdc_loop extracted, and from the make targets named in the last col
        (R55) and the fixed MIMs trimmed, and two project rows hold the margin with the coil at Q 5 and
        the varactor loss carried. startup_margin (start-up from enable at both vtune ends and at the
        vtune of the highest loss) is met at every corner, 4.55 ns at ss. startup_margin_rc (net
-       conductance on the resistive extraction, at most -0.3 mS) is met at tt (-0.45 mS) and ff
-       (-0.87 mS) and missed at ss (+1.14 mS), listed in signoff/pending with
+       conductance on the resistive extraction, at most -0.3 mS) is met at tt (-0.43 mS) and ff
+       (-0.85 mS) and missed at ss (+1.14 mS), listed in signoff/pending with
        doc/attempts/startup_margin_1.rst and _2.rst.
      - project rows startup_margin and startup_margin_rc; ``make rcstart``
    * - R55

@@ -21,9 +21,9 @@ drawing's gate fringe capacitance (about 0.4 pF on each gate).
      - 4.55
      - 0.28
    * - startup_margin_rc, net conductance, loss held at its peak (mS)
-     - -0.45
+     - -0.43
      - +1.14
-     - -0.87
+     - -0.85
 
 On the resistive extraction at ss, with the attempt 1 stand-in, the new drawing read +0.60 mS against
 +1.07 mS for the first drawing, so the gate and well wiring of the new drawing is worth about 0.5 mS.
