@@ -11,7 +11,7 @@ import os
 import numpy as np
 
 from .spice import SimulationError, column, figures, read_wrdata
-from .varactor import PROBE_GATE, STEP_ENDS, STEP_OFFSET
+from .varactor import step_lines
 
 DRIVE_CYCLES = 16
 DRIVE_SETTLE = 4e-9
@@ -101,14 +101,8 @@ def enable_lines():
 
 def varloss_step_lines():
     """The probe finger's c-v step, kept in a shell variable so that it outlives resets."""
-    low, high = STEP_ENDS
-    return ["save v(varloss_p) v(varloss_n) @m.xvarloss_probe.msky130_fd_pr__pfet_01v8[cgg]",
-            f"dc vvarloss_well {PROBE_GATE - high:g} {PROBE_GATE - low:g} 0.01",
-            "let varloss_cv = @m.xvarloss_probe.msky130_fd_pr__pfet_01v8[cgg]",
-            "let varloss_half = (varloss_cv[0] + varloss_cv[length(varloss_cv) - 1]) / 2",
-            "meas dc varloss_well_step when varloss_cv=$&varloss_half",
-            f"let varloss_vtr = {PROBE_GATE:g} - varloss_well_step - {STEP_OFFSET:.4f}",
-            'set varloss_vtr = "$&varloss_vtr"', "destroy all"]
+    return ["save v(varloss_p) v(varloss_n) @m.xvarloss_probe.msky130_fd_pr__pfet_01v8[cgg]", *step_lines(),
+            "destroy all"]
 
 
 def varloss_lines():

@@ -19,14 +19,6 @@ def corners():
 def setup(name, folder):
     """A Setup at one of sign-off's corners, with the kit's corner sections and the drawn blocks' extraction."""
     corner = corners()[name]
-    os.makedirs(folder, exist_ok=True)
-    lines = [f"* {name}", *plainrun.corner_sections(corner["process"], corner.get("res", "nom"), corner.get("cap", "nom")),
-             ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
-    with open(os.path.join(folder, "header.spice"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(plainrun.SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=os.path.abspath(folder))
+    header, environment = plainrun.corner_header(name, corner, folder, f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     cells = [os.path.join(ROOT, cell) for cell in plainrun.MACRO_CELLS]
-    return Setup(os.path.join(folder, "header.spice"), cells, folder, ROOT, corner["vdd"], environment), corner
+    return Setup(header, cells, folder, ROOT, corner["vdd"], environment), corner

@@ -205,6 +205,18 @@ def worst(points):
     return min(pairs, key=lambda pair: pair[1])
 
 
+def step_lines():
+    """.control lines that find the pfet's c-v step on the include's probe finger and keep its vtr in a shell
+    variable, which outlives resets and new plots."""
+    low, high = STEP_ENDS
+    return [f"dc vvarloss_well {PROBE_GATE - high:g} {PROBE_GATE - low:g} 0.01",
+            "let varloss_cv = @m.xvarloss_probe.msky130_fd_pr__pfet_01v8[cgg]",
+            "let varloss_half = (varloss_cv[0] + varloss_cv[length(varloss_cv) - 1]) / 2",
+            "meas dc varloss_well_step when varloss_cv=$&varloss_half",
+            f"let varloss_vtr = {PROBE_GATE:g} - varloss_well_step - {STEP_OFFSET:.4f}",
+            'set varloss_vtr = "$&varloss_vtr"']
+
+
 def include_text(geometry=Drawn()):
     """benches/varloss.inc: the form in SPICE, its corner values taken from the kit's own parameters."""
     weights = geometry.weights()

@@ -123,10 +123,6 @@ def deck_lines(template, found, quality, control=(), top="xdut", apply=True, hel
     return [line for line in lines if not line.lower().startswith(".include cells/")]
 
 
-def control_applies(control):
-    return any(line == "alter vvarloss_vtr dc = $varloss_vtr" for line in control)
-
-
 class Runner:
     """ngspice runs of vco_core's decks in one folder, on a header and a netlist."""
 
@@ -143,9 +139,9 @@ class Runner:
         self.fingers = varactorloss.fingers(self.netlist)
         self.held = held
 
-    def run(self, name, template, vtune, control=(), points=1):
-        lines = deck_lines(template, self.fingers, self.quality, control,
-                           apply=points == 1 and not control_applies(control), held=self.held)
+    def run(self, name, template, vtune, control=(), points=1, apply=True):
+        """points: how many times the deck sets the varactor loss; apply: once at the marker, or else in control."""
+        lines = deck_lines(template, self.fingers, self.quality, control, apply=apply, held=self.held)
         deck = [lines[0], f".include {self.header}", f".include {self.netlist}", f".include {os.path.join(ROOT, COIL)}",
                 f".param vtune_run={vtune}", *lines[1:]]
         with open(os.path.join(self.folder, f"{name}.sp"), "w") as handle:
@@ -163,7 +159,7 @@ class Runner:
         coil_checked(log, self.quality)
         try:
             if self.held is None:
-                self.loss = varactorloss.check(log, self.fingers, points)
+                varactorloss.check(log, self.fingers, points)
             else:
                 varactorloss.check_fixed(log, self.fingers, self.held)
         except varactorloss.LossError as error:
@@ -180,7 +176,7 @@ class Runner:
                         f"ac lin {points} {SPAN[0]:g} {SPAN[1]:g}",
                         "let y = 1/(v(xp)-v(xn))", "let conductance = real(y)", "let susceptance = imag(y)",
                         f"wrdata {name}_{index}.dat conductance susceptance"]
-        self.run(name, AC_DECK, vtunes[0], control, points=len(vtunes))
+        self.run(name, AC_DECK, vtunes[0], control, points=len(vtunes), apply=False)
         found = []
         for index, vtune in enumerate(vtunes):
             data = vcomeas.read_wrdata(os.path.join(self.folder, f"{name}_{index}.dat"))
@@ -210,16 +206,8 @@ def corners():
 def plain_runner(name, netlist, folder, quality=5):
     """A Runner at one of vco_core's corners, with the kit's corner sections, for sweeps kept outside sign-off."""
     corner = corners()[name]
-    os.makedirs(folder, exist_ok=True)
-    lines = [f"* {name}", *plainrun.corner_sections(corner["process"], corner.get("res", "nom"), corner.get("cap", "nom")),
-             ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
-    with open(os.path.join(folder, "header.spice"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(plainrun.SPICEINIT)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=os.path.abspath(folder))
-    return Runner(os.path.join(folder, "header.spice"), netlist, folder, quality, environment), corner
+    header, environment = plainrun.corner_header(name, corner, folder)
+    return Runner(header, netlist, folder, quality, environment), corner
 
 
 def sweep(arguments):

@@ -52,6 +52,20 @@ def expand(path):
     return expanded
 
 
+def corner_header(name, corner, folder, init=""):
+    """header.spice and .spiceinit for one of sign-off's corners in folder, and the environment that reads them."""
+    os.makedirs(folder, exist_ok=True)
+    lines = [f"* {name}", *corner_sections(corner["process"], corner.get("res", "nom"), corner.get("cap", "nom")),
+             ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT + init)
+    return header, dict(os.environ, SPICE_USERINIT_DIR=os.path.abspath(folder))
+
+
 def run(deck, process, vdd, temp, folder, extra=(), res="nom", cap="nom", cells=(), name=None):
     """Run deck in folder and return ngspice's output; cells are included unless the deck includes them.
 

@@ -89,10 +89,6 @@ def fingers(netlist, top="vco_core", deck="xdut"):
     return [(instance, sides[gate], gate_node, well) for instance, gate, gate_node, well in found]
 
 
-def instances(netlist, top="vco_core"):
-    return [path for path, _, _, _ in fingers(netlist, top)]
-
-
 def path(instance, parameter, top="xdut"):
     return f"@m.{top}.{instance}.m{MODEL}[{parameter}]"
 
@@ -110,17 +106,7 @@ def netlist_lines(found):
 
 def step_lines():
     """The pfet's c-v step, found once a deck on the probe finger, kept in a shell variable."""
-    low, high = varactor.STEP_ENDS
-    return [
-        "save @m.xvarloss_probe.msky130_fd_pr__pfet_01v8[cgg]",
-        f"dc vvarloss_well {varactor.PROBE_GATE - high} {varactor.PROBE_GATE - low} 0.01",
-        "let varloss_cv = @m.xvarloss_probe.msky130_fd_pr__pfet_01v8[cgg]",
-        "let varloss_half = (varloss_cv[0] + varloss_cv[length(varloss_cv) - 1]) / 2",
-        "meas dc varloss_well_step when varloss_cv=$&varloss_half",
-        f"let varloss_vtr = {varactor.PROBE_GATE} - varloss_well_step - {varactor.STEP_OFFSET:.4f}",
-        'set varloss_vtr = "$&varloss_vtr"',
-        "delete all",
-    ]
+    return ["save @m.xvarloss_probe.msky130_fd_pr__pfet_01v8[cgg]", *varactor.step_lines(), "delete all"]
 
 
 def apply_lines(found, top="xdut"):

@@ -101,7 +101,7 @@ def test_varactor_fingers_inside_a_wrapper(tmp_path):
     path = tmp_path / "core.spice"
     path.write_text(EXTRACTED.replace("vco_core", "vco_core_rc") +
                     ".subckt vco_core vdd vss en_b vtune xp xn\nxrc vdd vss en_b vtune xp xn vco_core_rc\n.ends\n")
-    assert varactorloss.instances(str(path)) == ["xrc.x0", "xrc.x7"]
+    assert [finger[0] for finger in varactorloss.fingers(str(path))] == ["xrc.x0", "xrc.x7"]
     assert varactorloss.fingers(str(path))[0][2:] == ("xdut.xrc.vgp__a_1t3", "xdut.xrc.vtune__label9xt59")
     assert varactorloss.fingers(str(path))[1][2:] == ("xdut.xrc.vgn", "vtune")
 
