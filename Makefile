@@ -1,7 +1,7 @@
 CONFIG := signoff/vco.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := function startup testexit tuning kvco tempco imbalance loop loopdc noise deadcore model
+BENCHES := function startup testexit tuning kvco tempco imbalance loop loopdc noise deadcore divpath c2coffset model
 DRAWN := vco_core sdc_loop
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

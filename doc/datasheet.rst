@@ -38,7 +38,9 @@ Carrier path
    drives out_p and out_n. It carries a deliberate static input offset so that the dividers stay
    still when the core is dead. cml_div2 (MIM-coupled clock), cml2cmos and three TSPC stages in
    tspc_div8 divide the carrier by 16 onto div16. vco_bias feeds every block from one res_high_po
-   reference, switched by en, and vco_ctrl decodes en, test and the band pins.
+   reference, switched by en, and vco_ctrl decodes en, test and the band pins. cml2cmos compares the
+   two CML halves in an NMOS pair with a PMOS mirror load and squares the result in two inverters.
+   The mirror is wide for a small gate drop, so the pair stays out of triode at 1.62 V and -40 C.
 
 Self-test
    A synthesised block on sky130hd counts div16 cycles in a 64-cycle window of ref_clk and raises
@@ -204,7 +206,7 @@ the figure of the earlier run on commit f396863 where it differs.
    * - Power, oscillating and dividing
      - at most 11
      - mW
-     - 10.13
+     - 10.19
      - -
      - -
      - extracted core
@@ -353,6 +355,14 @@ the start-up margin and the varactor's loss.
      - 0
      - schematic
      - met (project row)
+   * - Divide ratio with mismatch, tank nodes driven at 0.72 Vpp a side, 2400 and 2483.5 MHz
+     - 15.9 to 16.1
+     -
+     - -
+     - 15.999 to 16.002
+     - -
+     - carrier path from vco_buf, schematic, 24 samples
+     - met (project row)
    * - Clamp step, second overshoot over the first
      - at most 0.2
      -
@@ -495,6 +505,18 @@ result and falls after the first window, with div16 at 150.35 MHz (carrier 2405.
      - 85
      - count read while static
 
+Divider margin
+--------------
+
+The divider chain is run on its own at ss, where cml_div2's swing is smallest. The tank nodes are
+driven at 0.72 V peak to peak a side, the smallest swing that the extracted core makes at ss, at
+both band edges, with the top level's wire loads and 50 fF on out_p, out_n and div16. Every one of
+24 mismatch samples divides by 16 in the CI run above. With a DC offset stepped in series with
+cml2cmos's inn input, the nominal path divides from -140 to +140 mV and stops at 180 mV of either
+sign (``make c2coffset CORNER=ss``, checkout 37c55de). At sf, 1.62 V and -40 C with high resistance
+and capacitance, a corner that no row names, the nominal part divides, but div16 still stops in
+some mismatch samples.
+
 Carrier model
 -------------
 
@@ -606,7 +628,8 @@ is placed and routed by the stock flow on a 73.5 um square (206 cells). The pict
 Not run
 -------
 
-- Mismatch beyond 8 fixed-seed samples a corner, and mismatch in any record outside CI.
+- Mismatch beyond 8 fixed-seed samples a corner (24 for the divider chain at ss), and mismatch in
+  any record outside CI.
 - The imbalance at sf and fs with mismatch, and a second actuator for the skewed corners.
 - The crossings of process, supply and temperature on the drawn blocks (schematic only), and the
   clamp step at the crossings.

@@ -483,3 +483,8 @@ vco_core and sdc_loop extracted, and from the make targets named in the last col
        oscillating core's lever, and the loop at tt lost its unity-gain crossing (-0.05 dB, listed
        under loop_phase_margin). A 5 nH coil was weighed by ac runs only (R54) and is not drawn.
      - startup_margin; imbalance bench
+   * - R71
+     - S
+     - At ss, 1.62 V and -40 C, 60 mV at cml2cmos's input or 2 of 24 mismatch samples stopped div16.
+     - Fixed. Its PMOS mirror is four times wider and its tail half again larger.
+     - divider_mismatch; make c2coffset CORNER=ss

@@ -280,6 +280,11 @@ Crowbar in cml2cmos with en low
    Pulling the amplifier node low with en low opened a 184 uA path at ff. The node is pulled up
    instead, so the output rests high while tspc_div8 is held in reset.
 
+Converter starved at ss
+   At ss, 1.62 V and -40 C the 2 um PMOS mirror of cml2cmos needed about 1.1 V of gate drive, which
+   left the input pair in triode and its amp node short of the inverter's threshold in two of 24
+   mismatch samples. The mirror is now 8 um and the tail 18 to 1.
+
 Off current
    The bias strings of vco_buf and cml_div2 ran from vdd and drew 29 uA with en low. They were made
    eight and six times longer (4.5 uA in all at tt). At ff and 85 C the macro still drew 15.3 uA, of

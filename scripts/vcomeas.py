@@ -415,6 +415,75 @@ def bench_function(folder):
     emit("div_ratio_test", div_ratio(t, diff, column(data, "div16"), t[-1] - 100e-9, t[-1], vdd / 2))
 
 
+def divider_path_state(data, vdd, window=35e-9):
+    """Carrier over div16 and the converter's amp node range over the last window of a run.
+
+    With fewer than four div16 edges the window's carrier cycles stand in for the ratio, a lower bound.
+    """
+    t = data["time"]
+    stop = t[-1]
+    start = stop - window
+    f_carrier = frequency(t, column(data, "xp") - column(data, "xn"), 0.0, start, stop)
+    edges = crossings(t, column(data, "div16"), vdd / 2)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) >= 4:
+        ratio = f_carrier * (edges[-1] - edges[0]) / (len(edges) - 1)
+    else:
+        ratio = f_carrier * window
+    amp = column(data, "xdut.xc2c.amp")[window_mask(t, start, stop)]
+    return ratio, len(edges), float(np.min(amp)), float(np.max(amp))
+
+
+def bench_divpath(folder):
+    vdd = vdd_now()
+    data = read_wrdata(os.path.join(folder, "divpath.dat"))
+    ratio, edges, amp_low, amp_high = divider_path_state(data, vdd)
+    if edges < 4:
+        print(f"divpath: {edges} div16 edges in the last 35 ns; div_ratio is a lower bound")
+    emit("div_ratio", ratio)
+    emit("amp_low_v", amp_low)
+    emit("amp_high_v", amp_high)
+    t = data["time"]
+    emit("half_cmos_high_v", peak(t, column(data, "xdut.half_cmos"), t[-1] - 35e-9, t[-1]))
+
+
+def bench_c2coffset(folder):
+    vdd = vdd_now()
+    # ngspice reads a dot after a variable as part of its name, so the files have no extension
+    names = [name for name in os.listdir(folder) if name.startswith("c2coffset_mv")]
+    if not names:
+        raise MeasureError(f"{folder}: no c2coffset runs")
+    steps = {}
+    for name in names:
+        try:
+            offset = int(name[len("c2coffset_mv"):])
+        except ValueError:
+            raise MeasureError(f"{name}: not an offset in mV")
+        steps[offset] = divider_path_state(read_wrdata(os.path.join(folder, name)), vdd)
+    if 0 not in steps:
+        raise MeasureError("no run at zero offset")
+    good = {offset: 15.9 <= ratio <= 16.1 for offset, (ratio, _, _, _) in steps.items()}
+    for offset in sorted(steps):
+        ratio, edges, amp_low, amp_high = steps[offset]
+        verdict = "divides" if good[offset] else f"stops ({edges} div16 edges)"
+        print(f"c2coffset: {offset:+5d} mV  div_ratio {ratio:8.3f}  amp {amp_low:.3f} to {amp_high:.3f} V  {verdict}")
+    if not good[0]:
+        raise MeasureError("the path does not divide at zero offset")
+    offsets = sorted(steps)
+    high = 0
+    for offset in [o for o in offsets if o > 0]:
+        if not good[offset]:
+            break
+        high = offset
+    low = 0
+    for offset in reversed([o for o in offsets if o < 0]):
+        if not good[offset]:
+            break
+        low = offset
+    emit("offset_low_mv", low)
+    emit("offset_high_mv", high)
+
+
 def settled_body(data, edge):
     """Peak of the body from the edge, and the edge to its settling within 5 mV of a flat final value."""
     t = data["time"]
@@ -556,6 +625,8 @@ def bench_noise(folder):
 
 
 BENCHES = {
+    "divpath": bench_divpath,
+    "c2coffset": bench_c2coffset,
     "noise": bench_noise,
     "function": bench_function,
     "startup": bench_startup,

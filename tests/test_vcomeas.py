@@ -743,3 +743,49 @@ def test_loop_gain_with_garbled_input_fails():
         vcomeas.unity_crossing(freq, gain, phase)
     with pytest.raises(MeasureError):
         vcomeas.unity_crossing(freq[::-1], gain[::-1], phase[::-1])
+
+
+# carrier path driven from the tank nodes
+
+def divider_path_data(divided):
+    time = np.arange(0, 90e-9, 5e-12)
+    diff = carrier(time, 2.4835e9)
+    return {"time": time, "xp": 0.81 + diff / 2, "xn": 0.81 - diff / 2, "div16": divided(time),
+            "xdut.xc2c.amp": 0.9 + 0.6 * np.sin(2 * np.pi * 2.4835e9 / 2 * time)}
+
+
+def test_divider_path_reads_sixteen():
+    data = divider_path_data(lambda time: square(time, 2.4835e9 / 16, 1.62))
+    ratio, edges, amp_low, amp_high = vcomeas.divider_path_state(data, 1.62)
+    assert ratio == pytest.approx(16, rel=1e-3)
+    assert edges >= 4
+    assert amp_low == pytest.approx(0.3, abs=0.01)
+    assert amp_high == pytest.approx(1.5, abs=0.01)
+
+
+def test_stopped_divider_reads_outside_the_row():
+    data = divider_path_data(lambda time: np.full_like(time, 1.62))
+    ratio, edges, _, _ = vcomeas.divider_path_state(data, 1.62)
+    assert edges == 0
+    assert ratio > 16.1
+
+
+def test_offset_sweep_reads_the_dividing_window(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    for offset in (-100, -50, 0, 50, 100):
+        if offset in (-100, 100):
+            divided = lambda time: np.zeros_like(time)  # noqa: E731
+        else:
+            divided = lambda time: square(time, 2.4835e9 / 16, 1.62)  # noqa: E731
+        write_wrdata(tmp_path / f"c2coffset_mv{offset}", divider_path_data(divided))
+    lines = []
+    monkeypatch.setattr(vcomeas, "emit", lambda name, value: lines.append((name, value)))
+    vcomeas.bench_c2coffset(str(tmp_path))
+    assert lines == [("offset_low_mv", -50), ("offset_high_mv", 50)]
+
+
+def test_offset_sweep_without_a_zero_step_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    write_wrdata(tmp_path / "c2coffset_mv50", divider_path_data(lambda time: square(time, 2.4835e9 / 16, 1.62)))
+    with pytest.raises(MeasureError):
+        vcomeas.bench_c2coffset(str(tmp_path))
