@@ -27,7 +27,7 @@ foreach offset_mv -300 -260 -220 -180 -140 -100 -60 -40 -20 0 20 40 60 100 140 1
   let offset = $offset_mv / 1000
   alter v.xdut.voffset dc = $&offset
   save v(xp) v(xn) v(div16) v(xdut.xc2c.amp)
-  tran 5p 90n 0 5p
+  tran 7p 90n 0 7p
   wrdata c2coffset_mv$offset_mv v(xp) v(xn) v(div16) v(xdut.xc2c.amp)
   destroy all
 end

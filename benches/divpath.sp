@@ -25,7 +25,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xp) v(xn) v(div16) v(xdut.half_cmos) v(xdut.xc2c.amp)
-tran 5p 90n 0 5p
+tran 7p 90n 0 7p
 wrdata divpath.dat v(xp) v(xn) v(div16) v(xdut.half_cmos) v(xdut.xc2c.amp)
 .endc
 .end
