@@ -3,8 +3,8 @@ codrift-vco datasheet
 
 codrift-vco is a 2.4 GHz current-reuse LC VCO hard macro on SKY130 for the frequency synthesizer
 of a low-power radio. It covers 2.400 to 2.4835 GHz with a 2-bit coarse band and a vtune input at
-every sign-off corner, draws 9.7 mW at the typical corner, and delivers a CML carrier, a CMOS
-carrier divided by 16, an analog test bus and a self-test flag.
+every sign-off corner, draws 10.19 mW at the typical corner and 15.8 mW at ff (function bench), and
+delivers a CML carrier, a CMOS carrier divided by 16, an analog test bus and a self-test flag.
 
 Design
 ------
@@ -71,7 +71,7 @@ Ports
      - coarse band, binary; 00 is the highest band
    * - vtune
      - analog input
-     - 0.2 V to vdd - 0.2 V in use; 0 V to vdd without harm
+     - 0.2 V to vdd - 0.2 V in use; at 0 V or at vdd the varactor oxide exceeds 1.8 V at ff
    * - ref_clk
      - input
      - self-test reference, 16 MHz nominal, held low in use
@@ -226,7 +226,7 @@ the figure of the earlier run on commit f396863 where it differs.
      - -125.3
      - -124.4
      - extracted core
-     - met, an estimate
+     - met, an estimate of the tank's own noise only, so the macro's is higher (see Phase noise)
    * - Loop phase margin, lower of atb open and loaded
      - at least 60
      - deg
@@ -604,8 +604,11 @@ The phase noise is an estimate, not a periodic noise analysis, because ngspice h
 devices are silent in transient. The noise bench takes the noise current density across the tank
 from ``.noise`` at the enabled DC point and applies Leeson's formula with the coil's Q of 10, the
 carrier and the swing. The estimate at 1 MHz offset is -125.2, -125.9 and -124.8 dBc/Hz at tt, ss
-and ff (CI run of f396863), against the specification's stretch goal of -115 dBc/Hz. The model
-repeats the same estimate from its own parameters and gives -125.4, -126.1 and -124.8 dBc/Hz.
+and ff (CI run of f396863), against the specification's stretch goal of -115 dBc/Hz. It is the
+tank's own noise only. It leaves out the frequency modulation that the low-frequency noise of the
+varactor gates' bias network and of the body puts on the carrier through Kvco, so the macro's
+phase noise is higher. The model repeats the same estimate from its own parameters and gives
+-125.4, -126.1 and -124.8 dBc/Hz.
 
 Layout
 ------
@@ -640,5 +643,6 @@ Not run
   GDS through the kit's DRC decks or LVS.
 - The self-checking testbench on the flow's netlist, any timing-annotated simulation of the logic,
   and the typical library corner of the logic.
-- The overstress at ff, 1.98 V, 85 C (2.18 V gate to drain on MP and MN, 2.02 V on the bank
-  switches, against the 1.8 V devices' limit) is recorded and not mended.
+- The overstress of the DC-coupled core, recorded and not mended. MP and MN exceed the 1.8 V
+  devices' limit gate to drain at tt as well as at ff. The stress bench runs at ff only, where at
+  1.98 V and 85 C it reads 2.18 V gate to drain on MP and MN and 2.02 V on the bank switches.

@@ -2,11 +2,11 @@
 
 codrift-vco is a 2.4 GHz current-reuse LC VCO hard macro on SKY130 for the frequency synthesizer of a
 low-power radio. It covers 2.400 to 2.4835 GHz with a 2-bit coarse band and a vtune input, draws
-under 11 mW, and delivers a CML carrier, a CMOS carrier divided by 16 and an analog test bus. One
-pfet_01v8_lvt and one nfet_01v8_lvt conduct together across a center-tapped inductor, so the core
-draws its current once. The NMOS sits in a deep n-well, and a continuous loop drives its body until
-the inductor's center tap rests at half of the core supply, which is where the NMOS and PMOS
-strengths match and the two output swings are equal.
+10.19 mW at tt and 15.8 mW at ff (function bench), and delivers a CML carrier, a CMOS carrier
+divided by 16 and an analog test bus. One pfet_01v8_lvt and one nfet_01v8_lvt conduct together
+across a center-tapped inductor, so the core draws its current once. The NMOS sits in a deep
+n-well, and a continuous loop drives its body until the inductor's center tap rests at half of the
+core supply, which is where the NMOS and PMOS strengths match and the two output swings are equal.
 
 The design grew from two papers: the paper on a current-reuse LC VCO with a self-detecting and
 correcting body-bias circuit (Micromachines, 2026, volume 17, article 713; Section 2.1 for the tap node
@@ -95,7 +95,7 @@ spacing are no longer measured at any corner. The datasheet (doc/datasheet.rst) 
 | Frequency drift, -40 to 85 C, vtune 0.9 V | at most 2 | % | 1.30 | - | - | extracted core | met, 0.70 points of margin | 1.81 |
 | Power, oscillating and dividing | at most 11 | mW | 10.19 | - | - | extracted core | met | 9.31 |
 | Model against transistors, vtune 0.4, 0.9, 1.4 V | at most 1 | % | 0.999 | 0.49 | 1.65 | model against extracted core and loop | missed at ff (listed) | tt 0.60; ss 0.27; ff 1.04 |
-| Phase noise at 1 MHz, Leeson estimate from .noise and Q 10 | at most -115 (stretch) | dBc/Hz | -124.7 | -125.3 | -124.4 | extracted core | met, an estimate | tt -125.2; ss -125.9; ff -124.8 |
+| Phase noise at 1 MHz, Leeson estimate from .noise and Q 10 | at most -115 (stretch) | dBc/Hz | -124.7 | -125.3 | -124.4 | extracted core | met, an estimate of the tank's own noise only (the FM from the varactor bias and body noise is left out, so the macro's is higher) | tt -125.2; ss -125.9; ff -124.8 |
 | Loop phase margin, lower of atb open and loaded | at least 60 | deg | no crossing | no crossing | no crossing | extracted core and loop | open, out of reach at ss and ff (three attempts), no crossing at tt | tt 135 |
 | Body settled within 5 mV of a final value with no tail left, from enable | at most 1000 | ns | 604 | 476 | 348 | extracted core and loop | met | tt 723; ss 486; ff 313 |
 | Body with the tap at the supply | at most 0.40 | V | 0.318 | 0.258 | 0.387 | extracted loop | met | same |
