@@ -355,11 +355,11 @@ the start-up margin and the varactor's loss.
      - 0
      - schematic
      - met (project row)
-   * - Divide ratio with mismatch, tank nodes driven at 0.72 Vpp a side, 2400 and 2483.5 MHz
+   * - Divide ratio with mismatch, tank nodes driven at 0.72 V amplitude a side, 2400 and 2483.5 MHz
      - 15.9 to 16.1
      -
      - -
-     - 15.999 to 16.002
+     - 15.999 to 16.001
      - -
      - carrier path from vco_buf, schematic, 24 samples
      - met (project row)
@@ -509,7 +509,7 @@ Divider margin
 --------------
 
 The divider chain is run on its own at ss, where cml_div2's swing is smallest. The tank nodes are
-driven at 0.72 V peak to peak a side, the smallest swing that the extracted core makes at ss, at
+driven at 0.72 V amplitude a side, about the smallest swing that the extracted core makes at ss, at
 both band edges, with the top level's wire loads and 50 fF on out_p, out_n and div16. Every one of
 24 mismatch samples divides by 16 in the CI run above. With a DC offset stepped in series with
 cml2cmos's inn input, the nominal path divides from -140 to +140 mV and stops at 180 mV of either

@@ -109,7 +109,7 @@ spacing are no longer measured at any corner. The datasheet (doc/datasheet.rst) 
 | Tap low-pass pole over loop crossing, atb open | at least 4 |  | no crossing | no crossing | no crossing | extracted loop | open (project row) | tt 10.1 |
 | Supply current, en low | at most 10 | uA | 4.4 | 3.7 | 6.8 | extracted core and loop | met (project row) | same |
 | div16 edges with a dead core | 0 |  | 0 | 0 | 0 | schematic | met (project row) | same |
-| Divide ratio with mismatch, tank nodes driven at 0.72 Vpp a side, 2400 and 2483.5 MHz | 15.9 to 16.1 |  | - | 15.999 to 16.002 | - | carrier path from vco_buf, schematic, 24 samples | met (project row, new) | new row |
+| Divide ratio with mismatch, tank nodes driven at 0.72 V amplitude a side, 2400 and 2483.5 MHz | 15.9 to 16.1 |  | - | 15.999 to 16.001 | - | carrier path from vco_buf, schematic, 24 samples | met (project row, new) | new row |
 | Clamp step, second overshoot over the first | at most 0.2 |  | 0.00 | 0.12 | 0.00 | extracted loop | met (project row) | same |
 | Body peak from enable, imbalance / startup, until the body is flat | at most 0.40 | V | 0.176 to 0.232 / not read | 0.051 to 0.057 / 0.060 | 0.283 to 0.300 / 0.294 | extracted core and loop | met; startup not read at tt (listed) | tt 0.207 to 0.262 / 0.248; ss 0.051 to 0.057 / 0.058; ff 0.291 to 0.302 / 0.296 |
 | Body peak after leaving test mode, until the body is flat | at most 0.40 | V | 0.193 | 0.053 | 0.292 | extracted core and loop | met (project row) | tt 0.232; ss 0.054; ff 0.295 |
