@@ -513,7 +513,7 @@ driven at 0.72 V amplitude a side, about the smallest swing that the extracted c
 both band edges, with the top level's wire loads and 50 fF on out_p, out_n and div16. Every one of
 24 mismatch samples divides by 16 in the CI run above. With a DC offset stepped in series with
 cml2cmos's inn input, the nominal path divides from -140 to +140 mV and stops at 180 mV of either
-sign (``make c2coffset CORNER=ss``, checkout 0e71778). At sf, 1.62 V and -40 C with high resistance
+sign (``make c2coffset CORNER=ss``, checkout bdf72fa). At sf, 1.62 V and -40 C with high resistance
 and capacitance, a corner that no row names, the nominal part divides, but div16 still stops in
 some mismatch samples.
 
