@@ -40,7 +40,8 @@ Carrier path
    tspc_div8 divide the carrier by 16 onto div16. vco_bias feeds every block from one res_high_po
    reference, switched by en, and vco_ctrl decodes en, test and the band pins. cml2cmos compares the
    two CML halves in an NMOS pair with a PMOS mirror load and squares the result in two inverters.
-   The mirror is wide for a small gate drop, so the pair stays out of triode at 1.62 V and -40 C.
+   The mirror is wide, so its small gate drop leaves the pair's drains more room at 1.62 V and
+   -40 C.
 
 Self-test
    A synthesised block on sky130hd counts div16 cycles in a 64-cycle window of ref_clk and raises
@@ -123,16 +124,16 @@ Modes
 Results
 -------
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit eb59e49
-(2026-12-25), which runs ``signoff run`` on every configuration at tt (1.8 V, 27 C), ss (1.62 V,
+The figures below come from one run of ``.ci/run`` on a clean clone of commit 7b85ad5
+(2026-12-26), which runs ``signoff run`` on every configuration at tt (1.8 V, 27 C), ss (1.62 V,
 -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). vco_core and sdc_loop are simulated as
 extracted (capacitance only, parallel fingers merged one finger wide), with the varactors' loss
 model carried in every bench that carries the tank, and every other block from its schematic. The
 net conductance row runs on signoff's extraction of vco_core with wire resistance. A dash marks a
 row that the specification states at the typical corner only. The imbalance and body rows take the
-nominal run and 8 fixed-seed mismatch samples at each corner, and the body's settling and peaks are
-read in runs that last until the body is flat within 1 mV over 100 ns with no tail left at a 0.8 us
-time constant. The specification's rows come first. The README's table gives, beside each figure,
+nominal run and 8 fixed-seed mismatch samples at each corner, and the divider row 24 samples at ss.
+The body's settling and peaks are read in runs that last until the body is flat within 1 mV over
+100 ns with no tail left at a 0.8 us time constant. The specification's rows come first. The README's table gives, beside each figure,
 the figure of the earlier run on commit f396863 where it differs.
 
 .. list-table::

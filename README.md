@@ -62,7 +62,7 @@ carries the other pins, and its benches load div16 with 50 fF in place of the lo
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit eb59e49 (2026-12-25,
+The figures below come from one run of `.ci/run` on a clean clone of commit 7b85ad5 (2026-12-26,
 empty HOME), which ended with SIGNOFF OPEN for signoff/vco.toml and signoff/vco_core_rc.toml, each
 failing only rows listed in signoff/pending, and SIGNOFF PASS for vco_core and sdc_loop. vco_core
 and sdc_loop are simulated as drawn: Magic's extraction with capacitance only, with the parallel
@@ -73,14 +73,16 @@ point and in a short transient. Every other block is simulated from its schemati
 carries the tank sets the varactors' loss from their loss model (doc/varactor.rst). The Source column
 says which figures that makes extracted and which come from the model or the logic. A dash marks a
 row that the specification states at the typical corner only. The imbalance and body rows take the
-nominal run and 8 fixed-seed mismatch samples at each corner.
+nominal run and 8 fixed-seed mismatch samples at each corner, and the divider row 24 samples at ss.
 
 The last column gives the figure of the CI run of commit f396863 wherever it differs. Between the
 two runs the varactors were drawn again as short fingers with n+ taps along every row and their loss
 model carried in every bench, MP and MN were scaled up together by a quarter for start-up with twice
 the coil's loss, the fixed MIMs were trimmed for the new varactors, the varactor gate bias was made
 four times faster, the closed-loop imbalance runs grew from 1.2 to 1.5 us, and settling is judged
-against a tail at the slowest node's time constant (the design review, R54 to R70). The loop at tt
+against a tail at the slowest node's time constant (the design review, R54 to R70). cml2cmos's PMOS
+mirror was then made four times wider and its tail half again larger (R71), which moved the power
+at tt from 10.13 to 10.19 mW and left every other figure of the run of eb59e49 as it was. The loop at tt
 lost its unity-gain crossing (DC loop gain -0.05 dB against +1.6 dB), so its phase margin and pole
 spacing are no longer measured at any corner. The datasheet (doc/datasheet.rst) carries the same table.
 
@@ -172,36 +174,38 @@ taken with the earlier finger merge and the first drawing of vco_core and have n
 ### CPU time
 
 Each bench is one single-threaded ngspice run per corner and sample, or one command. The table
-gives, for the CI run of eb59e49, the sum over each bench's runs of the wall time from the run's
-deck to its last output, on eight cores with up to ten single-threaded runs at a time (CI's eight
-and the two of `make rcstart`), so each figure is about a quarter above the CPU time that the runs
-would take on a quiet machine.
+gives, for the CI run of 7b85ad5, the sum over each bench's runs of the wall time from the run's
+deck to its last output, on eight cores with eight single-threaded runs at a time.
 
 | Bench | Runs in CI | Sum over its runs (min) |
 |---|---|---|
-| imbalance | 27 (nominal and 8 samples a corner, 1.5 us closed loop) | 157.6 |
-| startup | 3 (1 us, both vtune ends) | 23.9 |
-| testexit | 3 | 9.7 |
-| model | 3 (7 ngspice runs each) | 8.0 |
-| function | 3 | 7.9 |
-| tuning | 3 | 4.3 |
-| rcmargin | 3, in signoff/vco_core_rc.toml | 4.1 |
-| startmargin | 3, in signoff/vco_core.toml | 2.8 |
-| flow | 1 (OpenROAD on two threads) | 1.9 |
-| kvco | 1 | 1.5 |
-| clampstep, loop, deadcore, noise, tempco, loopdc | 3 each (tempco 1) | 5.2 |
-| corestart, varactor | 3 each, in signoff/vco_core.toml | 1.1 |
-| loopdc | 3, in signoff/sdc_loop.toml | 0.9 |
+| imbalance | 27 (nominal and 8 samples a corner, 1.5 us closed loop) | 148.4 |
+| startup | 3 (1 us, both vtune ends) | 21.7 |
+| divpath | 48 (24 samples at ss, two carriers, 90 ns each) | 11.2 |
+| testexit | 3 | 10.9 |
+| model | 3 (7 ngspice runs each) | 8.8 |
+| function | 3 | 7.7 |
+| rcmargin | 3, in signoff/vco_core_rc.toml | 5.8 |
+| tuning | 3 | 4.1 |
+| startmargin | 3, in signoff/vco_core.toml | 3.1 |
+| kvco | 1 | 1.7 |
+| flow | 1 (OpenROAD on two threads) | 1.3 |
+| clampstep, loop, deadcore, noise, tempco, loopdc | 3 each (tempco 1) | 5.0 |
+| corestart, varactor | 3 each, in signoff/vco_core.toml | 1.2 |
+| loopdc | 3, in signoff/sdc_loop.toml | 1.1 |
 | selftest | 1 | under 0.1 |
 
 The whole CI run, with the tests, the layouts, their extraction, DRC, LVS, the four
-configurations and their planted faults, took 36.6 minutes of wall time and 205 minutes of CPU
-time (user and system, measured with `/usr/bin/time -v`) on eight cores, while the two ngspice runs
-of `make rcstart` shared the machine. That is over the 150 CPU-minutes that CI is held to. Against
-the 116 to 121 minutes of the runs on f396863 and a0bb12d, the closed-loop imbalance runs grew from
-1.2 to 1.5 us, so that the loop shows no tail at the slowest node's time constant, and the runs that
-carry the varactor loss model take longer per simulated microsecond. On two cores it would take
-about 110 minutes of wall time. Outside CI, on checkout 7ab096a and with CI on the machine for part of
+configurations and their planted faults, took 40.7 minutes of wall time and 246 minutes of CPU
+time (user 14704 s and system 86 s, measured with `/usr/bin/time -v`) on eight cores with nothing
+else running. That is far over the 150 CPU-minutes that CI is held to. On two cores it would take
+over 120 minutes of wall time, beyond CI's limit. The run on eb59e49 took 205 CPU-minutes while
+`make rcstart` shared the machine, and a run on afb9729, which differs only in the divider chain's
+drive, took 287 CPU-minutes an hour before this one, so the figure moves by tens of minutes between
+runs. Against the 116 to 121 minutes of the runs on f396863 and a0bb12d, the closed-loop imbalance
+runs grew from 1.2 to 1.5 us, so that the loop shows no tail at the slowest node's time constant,
+the runs that carry the varactor loss model take longer per simulated microsecond, and the divider
+chain's mismatch row adds 48 runs. Outside CI, on checkout 7ab096a and with CI on the machine for part of
 the run, `make rcstart` took 80 minutes of wall time and 117 CPU-minutes for its ss and tt runs, two
 at a time, about 40 minutes of it each start-up transient. On earlier
 checkouts `make model-record` and `make loopband` took about 20 minutes each, `make osctap` about 7
