@@ -415,21 +415,25 @@ def bench_function(folder):
     emit("div_ratio_test", div_ratio(t, diff, column(data, "div16"), t[-1] - 100e-9, t[-1], vdd / 2))
 
 
-def divider_path_state(data, vdd, window=35e-9):
+# last part of a divider chain run, after its bias has settled
+DIVIDER_WINDOW = 35e-9
+
+
+def divider_path_state(data, vdd):
     """Carrier over div16 and the converter's amp node range over the last window of a run.
 
     With fewer than four div16 edges the window's carrier cycles stand in for the ratio, a lower bound.
     """
     t = data["time"]
     stop = t[-1]
-    start = stop - window
+    start = stop - DIVIDER_WINDOW
     f_carrier = frequency(t, column(data, "xp") - column(data, "xn"), 0.0, start, stop)
     edges = crossings(t, column(data, "div16"), vdd / 2)
     edges = edges[(edges >= start) & (edges <= stop)]
     if len(edges) >= 4:
         ratio = f_carrier * (edges[-1] - edges[0]) / (len(edges) - 1)
     else:
-        ratio = f_carrier * window
+        ratio = f_carrier * DIVIDER_WINDOW
     amp = column(data, "xdut.xc2c.amp")[window_mask(t, start, stop)]
     return ratio, len(edges), float(np.min(amp)), float(np.max(amp))
 
@@ -439,12 +443,12 @@ def bench_divpath(folder):
     data = read_wrdata(os.path.join(folder, "divpath.dat"))
     ratio, edges, amp_low, amp_high = divider_path_state(data, vdd)
     if edges < 4:
-        print(f"divpath: {edges} div16 edges in the last 35 ns; div_ratio is a lower bound")
+        print(f"divpath: {edges} div16 edges in the last {DIVIDER_WINDOW * 1e9:g} ns; div_ratio is a lower bound")
     emit("div_ratio", ratio)
     emit("amp_low_v", amp_low)
     emit("amp_high_v", amp_high)
     t = data["time"]
-    emit("half_cmos_high_v", peak(t, column(data, "xdut.half_cmos"), t[-1] - 35e-9, t[-1]))
+    emit("half_cmos_high_v", peak(t, column(data, "xdut.half_cmos"), t[-1] - DIVIDER_WINDOW, t[-1]))
 
 
 def bench_c2coffset(folder):
@@ -469,19 +473,18 @@ def bench_c2coffset(folder):
         print(f"c2coffset: {offset:+5d} mV  div_ratio {ratio:8.3f}  amp {amp_low:.3f} to {amp_high:.3f} V  {verdict}")
     if not good[0]:
         raise MeasureError("the path does not divide at zero offset")
-    offsets = sorted(steps)
-    high = 0
-    for offset in [o for o in offsets if o > 0]:
+    emit("offset_low_mv", dividing_reach(sorted((o for o in steps if o < 0), reverse=True), good))
+    emit("offset_high_mv", dividing_reach(sorted(o for o in steps if o > 0), good))
+
+
+def dividing_reach(offsets, good):
+    """Last of offsets, taken outward from zero, before the first that does not divide; 0 if none."""
+    reach = 0
+    for offset in offsets:
         if not good[offset]:
             break
-        high = offset
-    low = 0
-    for offset in reversed([o for o in offsets if o < 0]):
-        if not good[offset]:
-            break
-        low = offset
-    emit("offset_low_mv", low)
-    emit("offset_high_mv", high)
+        reach = offset
+    return reach
 
 
 def settled_body(data, edge):

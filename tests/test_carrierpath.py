@@ -19,10 +19,14 @@ cwd16 div16 vss 10f
 """
 
 
-def test_committed_file_is_the_generator_output():
+@pytest.mark.parametrize("cut, target", [
+    (carrierpath.carrier_path, carrierpath.TARGET),
+    (carrierpath.divider_path, carrierpath.DIVPATH_TARGET),
+])
+def test_committed_file_is_the_generator_output(cut, target):
     with open(carrierpath.SOURCE) as handle:
-        expected = "\n".join(carrierpath.carrier_path(handle.read().splitlines())) + "\n"
-    with open(carrierpath.TARGET) as handle:
+        expected = "\n".join(cut(handle.read().splitlines())) + "\n"
+    with open(target) as handle:
         assert handle.read() == expected
 
 
@@ -63,13 +67,6 @@ cwa1 atb1 vss 30f
 cwd16 div16 vss 10f
 .ends
 """
-
-
-def test_committed_divider_path_is_the_generator_output():
-    with open(carrierpath.SOURCE) as handle:
-        expected = "\n".join(carrierpath.divider_path(handle.read().splitlines())) + "\n"
-    with open(carrierpath.DIVPATH_TARGET) as handle:
-        assert handle.read() == expected
 
 
 def test_divider_path_drops_core_coil_and_loop():
