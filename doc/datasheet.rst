@@ -3,8 +3,9 @@ codrift-vco datasheet
 
 codrift-vco is a 2.4 GHz current-reuse LC VCO hard macro on SKY130 for the frequency synthesizer
 of a low-power radio. It covers 2.400 to 2.4835 GHz with a 2-bit coarse band and a vtune input at
-every sign-off corner, draws 10.19 mW at the typical corner and 15.8 mW at ff (function bench), and
-delivers a CML carrier, a CMOS carrier divided by 16, an analog test bus and a self-test flag.
+every sign-off corner, draws 10.19 mW at the typical corner (CI run under Results) and 15.8 mW at
+ff (function bench on checkout ffe1442), both with the core and loop extracted, and delivers a CML
+carrier, a CMOS carrier divided by 16, an analog test bus and a self-test flag.
 
 Design
 ------
@@ -124,7 +125,7 @@ Modes
 Results
 -------
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit 7b85ad5
+The figures below come from one run of ``.ci/run`` on a clean clone of commit 76a6710
 (2026-12-26), which runs ``signoff run`` on every configuration at tt (1.8 V, 27 C), ss (1.62 V,
 -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). vco_core and sdc_loop are simulated as
 extracted (capacitance only, parallel fingers merged one finger wide), with the varactors' loss

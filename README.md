@@ -2,11 +2,12 @@
 
 codrift-vco is a 2.4 GHz current-reuse LC VCO hard macro on SKY130 for the frequency synthesizer of a
 low-power radio. It covers 2.400 to 2.4835 GHz with a 2-bit coarse band and a vtune input, draws
-10.19 mW at tt and 15.8 mW at ff (function bench), and delivers a CML carrier, a CMOS carrier
-divided by 16 and an analog test bus. One pfet_01v8_lvt and one nfet_01v8_lvt conduct together
-across a center-tapped inductor, so the core draws its current once. The NMOS sits in a deep
-n-well, and a continuous loop drives its body until the inductor's center tap rests at half of the
-core supply, which is where the NMOS and PMOS strengths match and the two output swings are equal.
+10.19 mW at tt (CI run below) and 15.8 mW at ff (function bench on checkout ffe1442), both with the
+core and loop extracted, and delivers a CML carrier, a CMOS carrier divided by 16 and an analog test
+bus. One pfet_01v8_lvt and one nfet_01v8_lvt conduct together across a center-tapped inductor,
+so the core draws its current once. The NMOS sits in a deep n-well, and a continuous loop drives
+its body until the inductor's center tap rests at half of the core supply, which is where the NMOS
+and PMOS strengths match and the two output swings are equal.
 
 The design grew from two papers: the paper on a current-reuse LC VCO with a self-detecting and
 correcting body-bias circuit (Micromachines, 2026, volume 17, article 713; Section 2.1 for the tap node
@@ -62,7 +63,7 @@ carries the other pins, and its benches load div16 with 50 fF in place of the lo
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 7b85ad5 (2026-12-26,
+The figures below come from one run of `.ci/run` on a clean clone of commit 76a6710 (2026-12-26,
 empty HOME), which ended with SIGNOFF OPEN for signoff/vco.toml and signoff/vco_core_rc.toml, each
 failing only rows listed in signoff/pending, and SIGNOFF PASS for vco_core and sdc_loop. vco_core
 and sdc_loop are simulated as drawn: Magic's extraction with capacitance only, with the parallel
@@ -174,39 +175,39 @@ taken with the earlier finger merge and the first drawing of vco_core and have n
 ### CPU time
 
 Each bench is one single-threaded ngspice run per corner and sample, or one command. The table
-gives, for the CI run of 7b85ad5, the sum over each bench's runs of the wall time from the run's
+gives, for the CI run of 76a6710, the sum over each bench's runs of the wall time from the run's
 deck to its last output, on eight cores with eight single-threaded runs at a time.
 
 | Bench | Runs in CI | Sum over its runs (min) |
 |---|---|---|
-| imbalance | 27 (nominal and 8 samples a corner, 1.5 us closed loop) | 148.4 |
-| startup | 3 (1 us, both vtune ends) | 21.7 |
+| imbalance | 27 (nominal and 8 samples a corner, 1.5 us closed loop) | 147.5 |
+| startup | 3 (1 us, both vtune ends) | 20.8 |
 | divpath | 48 (24 samples at ss, two carriers, 90 ns each) | 11.2 |
-| testexit | 3 | 10.9 |
-| model | 3 (7 ngspice runs each) | 8.8 |
-| function | 3 | 7.7 |
-| rcmargin | 3, in signoff/vco_core_rc.toml | 5.8 |
-| tuning | 3 | 4.1 |
-| startmargin | 3, in signoff/vco_core.toml | 3.1 |
-| kvco | 1 | 1.7 |
+| testexit | 3 | 10.6 |
+| model | 3 (7 ngspice runs each) | 9.7 |
+| function | 3 | 7.3 |
+| rcmargin | 3, in signoff/vco_core_rc.toml | 5.2 |
+| tuning | 3 | 3.9 |
+| startmargin | 3, in signoff/vco_core.toml | 3.0 |
+| kvco | 1 | 1.8 |
 | flow | 1 (OpenROAD on two threads) | 1.3 |
-| clampstep, loop, deadcore, noise, tempco, loopdc | 3 each (tempco 1) | 5.0 |
-| corestart, varactor | 3 each, in signoff/vco_core.toml | 1.2 |
+| clampstep, loop, deadcore, noise, tempco, loopdc | 3 each (tempco 1) | 5.2 |
+| corestart, varactor | 3 each, in signoff/vco_core.toml | 1.0 |
 | loopdc | 3, in signoff/sdc_loop.toml | 1.1 |
 | selftest | 1 | under 0.1 |
 
 The whole CI run, with the tests, the layouts, their extraction, DRC, LVS, the four
-configurations and their planted faults, took 40.7 minutes of wall time and 246 minutes of CPU
-time (user 14704 s and system 86 s, measured with `/usr/bin/time -v`) on eight cores with nothing
-else running. That is far over the 150 CPU-minutes that CI is held to. On two cores it would take
-over 120 minutes of wall time, beyond CI's limit. The run on eb59e49 took 205 CPU-minutes while
-`make rcstart` shared the machine, and a run on afb9729, which differs only in the divider chain's
-drive, took 287 CPU-minutes an hour before this one, so the figure moves by tens of minutes between
-runs. Against the 116 to 121 minutes of the runs on f396863 and a0bb12d, the closed-loop imbalance
-runs grew from 1.2 to 1.5 us, so that the loop shows no tail at the slowest node's time constant,
-the runs that carry the varactor loss model take longer per simulated microsecond, and the divider
-chain's mismatch row adds 48 runs. Outside CI, on checkout 7ab096a and with CI on the machine for part of
-the run, `make rcstart` took 80 minutes of wall time and 117 CPU-minutes for its ss and tt runs, two
+configurations and their planted faults, took 40.4 minutes of wall time and 244 minutes of CPU time
+(user 14549 s and system 86 s, measured with `/usr/bin/time -v`) on eight cores with nothing else
+running (7b85ad5, before the last clean-up of the divider benches, took 246). That is far over the
+150 CPU-minutes that CI is held to. On two cores it would take over 120 minutes of wall time, beyond
+CI's limit. The run on eb59e49 took 205 CPU-minutes while `make rcstart` shared the machine, and a
+run on afb9729, which differs only in the divider chain's drive, took 287 CPU-minutes earlier the
+same day, so the figure moves by tens of minutes between runs. Against the 116 to 121 minutes of the
+runs on f396863 and a0bb12d, the closed-loop imbalance runs grew from 1.2 to 1.5 us, so that the
+loop shows no tail at the slowest node's time constant, the runs that carry the varactor loss model
+take longer per simulated microsecond, and the divider chain's mismatch row adds 48 runs.
+Outside CI, on checkout 7ab096a and with CI on the machine for part of the run, `make rcstart` took 80 minutes of wall time and 117 CPU-minutes for its ss and tt runs, two
 at a time, about 40 minutes of it each start-up transient. On earlier
 checkouts `make model-record` and `make loopband` took about 20 minutes each, `make osctap` about 7
 minutes, `make crossings` 17 minutes of CPU time, `make tuningcurves` 63 minutes, `make loopgain`
